@@ -1,0 +1,26 @@
+rate: 2,220 e pulses must still count after 250 us of 4,400 e pulses 3 us apart
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/pixel.inc
+.include $ROOT/benches/calibrate.inc
+
+* power-down at 21 us, wake at 25 us (armed at 37.75 us)
+vpd pd_src 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 21u 0 21.001u {vdd} 25u {vdd} 25.001u 0)
+rpd pd_src pd 1k
+vclk2 clk_src clk_wake pulse(0 {vdd} 24.95u 1n 1n 49n 100n 135)
+rclk clk_src clk 1k
+vread read_src 0 0
+rread read_src read 1k
+
+* 84 pulses of 4,400 e from 39 us to 288 us, then 8 of 2,220 e from 291 us
+itrain vss in pulse(0 {4400*q_e/10n} 39u 0.1n 0.1n 9.9n 3u 84)
+iwin vss in pulse(0 {2220*q_e/10n} 291u 0.1n 0.1n 9.9n 3u 8)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save shaped vbl c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11
+tran 10n 315u 0 200n
+wrdata rate.txt v(shaped) v(vbl)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
+.endc
+.end

@@ -1,0 +1,221 @@
+Design notes
+============
+
+Each note records a failure met while designing the first channel, its cause and the fix.
+The figures come from ``signoff sim`` runs of the schematic at typical unless a corner is named.
+
+Charge amplifier
+----------------
+
+Rf at 53 MΩ instead of 28 MΩ
+  The input device ran 150 nA a finger while the bias block's replica of the input ran one
+  finger at 100 nA, so V(in) and its replica differed by about 14 mV and Rf's gate sat too
+  high. The input device is now 30 fingers of 0.5 um at 100 nA each, the density of the
+  replica.
+
+Booster ringing at 116 MHz
+  The shaper's booster had a large gate on the cascode node and nothing on its output, so
+  its loop crossed over at the pole of the cascode node and oscillated with 0.3 V on that
+  node. The booster device is now small and its output carries 20 fF; the CSA's booster
+  output got 38 fF for the same reason.
+
+Gain above the plan
+  The 2,220 e peak is about 90 mV against the plan's 50 mV. A pulse of that size saturates
+  Rf, so the CSA output decays at a near-constant current instead of with RfCf, and the
+  CR stage loses less of the pulse than the linear 0.27 factor assumes. The small-signal
+  gain is 29 uV/e. The peak stays inside the 35 to 120 mV row and the thresholds are
+  calibrated on the real gain.
+
+ENC above the budget
+  The noise bench gives about 160 e against the plan's 80 e. Rf alone is worth about 80 e:
+  at zero drain-source voltage the PSP model gives Rf a channel noise of twice 4kT/R. The
+  CSA's output sink copies a single bias unit 30 times, so the bias line's noise reaches
+  the input 30 times over; replacing the bias block by ideal lines lowers ENC from about
+  150 e to 93 e (ideal lines also feed the restorer). The breakdown at fast, below, places
+  the larger part in the restorer.
+
+ENC at fast
+  The noise bench gives 240 e at fast against the 180 e row (156 e at typical, 150 e at
+  slow). Per-device output noise at fast, from a .noise run with device contributions, puts
+  about half of the power in the restorer's 1/64 output copies (xd3, xd6, xd7, xd8), 16 % in
+  Rf and 13 % in the bias block; 18 % of the power lies below 10 kHz, where the restorer's
+  loop is the shaper's only high-pass. A first attempt filtered the CSA sink's gate with a
+  1 MΩ nmos into its 0.6 pF of gate: 168 e at typical and 230 e at fast, because the
+  resistor's own noise matched the bias line's it removed, so the filter was taken out. The
+  next attempt is on the restorer's output stage: larger copies at a lower division. Open.
+
+Shaper and restorer
+-------------------
+
+Peak time over corners
+  The plan has every time constant follow one rhigh × cap_cmim product, and it does, but
+  that product itself spreads too far. The pulse bench gives 367 ns at typical, 584 ns at
+  slow and 213 ns at fast against 224 to 336 ns; the 100 e pulse of the noise bench, where
+  Rf does not saturate, peaks at 296, 466 and 186 ns. An operating point of the bias
+  block's resistor alone (rhigh, w 0.5 um, l 46 um) gives 754 kΩ at typical, 1,048 kΩ at
+  wcs and -20 °C and 512 kΩ at bcs and 70 °C, a ratio of 2.05, and the capacitor corners
+  add the rest. An rppd resistor of the same kind spreads only from 4.74 to 5.69 kΩ, so the
+  fix is a resistor with a smaller spread for the reference and Rp (at about five times the
+  area), or a trim of the shaping time; open. The slow peak is also why the count bench
+  counts its wake pulse at slow: the pulse 0.3 us before arming crosses vthl at 37.72 us,
+  30 ns before arming at 37.75 us, so hit_l, one comparator delay later, can rise after
+  arming (hit_l itself was not saved in that run).
+
+Undershoot and the baseline after the wake at corners
+  The pulse bench gives 1.9 % of undershoot at typical and about 6 % at slow and fast
+  against 1 %, and the wake bench settles in 16.0 us at slow and 13.6 us at fast against
+  10 us, with the baseline 9.1 mV (slow) and -3.9 mV (fast) from final at 10 us, after the
+  CSA's release at 6 us. Neither cause has been traced yet; both are open.
+
+Summing-node leakage
+  The shaper's input gate leaks about 3 pA at typical through its thin oxide, and an nmos
+  switch that is off with its source at ground leaks 1 to 8 nA/um at ff and 70 °C. A
+  restorer that coupled into the summing node only through a capacitor drifted out of range
+  within a few hundred microseconds, and a fast path whose off devices leaked pulled the
+  baseline 45 mV in 20 us. The restorer now drives the summing node with a dc
+  transconductor whose output is divided by 64, the input device is 0.3 um², and every
+  switch on the summing node is off with a negative gate-source voltage.
+
+Length ratios do not divide
+  A mirror from l = 0.5 um to l = 2 um gave 3.5 nA where 0.2 nA was meant: these devices
+  carry nearly the same current per micron of width from l = 0.5 to 4 um. Every ratio in
+  the restorer is now a count of equal fingers.
+
+Mirror errors at ff and 70 °C
+  With l = 0.3 um the restorer's copies and diodes saw different drain voltages, and at
+  ff and 70 °C its output currents reached nA instead of pA, so the baseline drifted down
+  at 8 mV/us. The divider now uses l = 1 um, and every nmos copy and its diode sit under a
+  cascode from vbn.
+
+Hand-over transients of a fast loop
+  Raising the restorer's tail current fifty times for the fast mode left its pA mirror
+  nodes slewing for microseconds after the hand-over, which pulled the baseline 8 mV below
+  its final value. The fast mode is now a preset (the amplifier follows its input while
+  Ch and CL hold vbl), so no current changes at the hand-over.
+
+Preset release
+  Three faults were met in turn. Closing Ch back onto the output while the follower switch
+  still conducted moved charge onto the summing node (baseline 40 mV low); the release is
+  now break-before-make, with the follower switch opening first and Ch closing two slow
+  inverters later. The follower switch left 0.16 fC on the summing node (baseline 10 mV
+  high); a dummy on the summing node takes it back. Ch's plate then stepped from vbl down
+  to the output, which dipped the summing node by 46 mV and made the CSA bleed 2 fC
+  through Rf for 2 us (baseline 14 mV low); the load CL is now preset to vbl as well, so
+  the output lands at vbl and the summing node does not move.
+
+Releasing the shaper disturbed the CSA
+  Even with the summing node held still at the switch level, the shaper's output and its
+  load still moved for tens of nanoseconds after release, and the summing node followed
+  them by 15 to 20 mV. Through Cc that charge landed on Cf and came back through Rf over
+  about 2 us, three times larger at the shaper's output, so the baseline dipped 13 mV a
+  microsecond after release and settled only at 11 us. The shaper is now released at
+  fe_reset (3 us), while the CSA is still held in reset and absorbs any such charge at
+  once, and the CSA at blr_fast (6 us). The CSA's own release leaves a dc step of a few
+  millivolts at the output, which the restorer's window mode (6 nA, about 2 us) clears
+  before arming: the wake bench now settles in 8.0 us, and a 2,220 e pulse 5.4 us into
+  the wake leaves the baseline 0.5 mV off at arming.
+
+Overshoot of the window mode
+  A window mode with five times the counting transconductance settled with a 5 mV
+  overshoot; three times is well damped (64.7° of phase margin in the stability bench).
+
+A delay kicking a bias line
+  A slow gate ramp for the follower switch was made with a pull-down biased from vbn. Its
+  edge coupled into vbn, which moved the CSA's 3 uA sink, and the CSA output stepped 16 mV.
+  The delays are now long-channel devices with no bias line.
+
+Latched operating point
+  With the restorer's dc current limited to pA, a cold operating point can settle with the
+  summing node high and the output near ground. The pmos-only switches that return Ch and
+  CL to the output stop conducting there, so the state held. Those switches are now
+  transmission gates. The wake always starts from the preset, so the channel never reaches
+  that state in a transient; the ac and noise benches hold the baseline with a bench-side
+  servo for their operating point.
+
+Operating point at slow
+  At slow (ss, 1.08 V, -20 °C) the operating point of the noise and stability benches did
+  not converge: gmin stepping, source stepping and the transient op all failed with every
+  node at NaN, while ss at 1.08 V and 27 °C, and ss at 1.2 V and -20 °C, both converged.
+  Node sets from the typical operating point, a smaller gmin and a longer transient op did
+  not help. The bench servo's 1 uA/V into the summing node, a node otherwise fed by pA, was
+  too stiff for Newton there; at 1 nA/V the operating point converges at
+  every corner and holds shaped within 0.1 mV of vbl.
+
+Bias
+----
+
+Line loads inside the reference loop
+  The reference's own diodes drove the bias lines, so 1.6 pF of pixel gates sat inside its
+  positive-feedback loop, giving 3.3 us of start-up. Unit buffers for vbp and vbn/vbnc
+  bring it to 1.2 us at the cost of 0.2 uA.
+
+nmos leakage in power-down
+  Power-down current was 16 nA in the bias block alone at ff and 70 °C, and a vrf pull-down
+  leaked 2.9 nA into the replica. The block now breaks its branches with pmos switches and
+  has no nmos on vrf with its source at ground; it draws about 1 nA there.
+
+vrf starting above its final value
+  At slow, vrf could only come down at the copies' sink current and was 12 to 33 % off at
+  3 us. A wake phase at twice the replica's density lands vrf just below its final value;
+  the copies then bring it up.
+
+Switched and charge-injecting precharge
+  Switching sinks at the fall of fe_reset dipped the reference by 9 % just as the CSA was
+  released, and the precharge switch stepped vrf by 1.9 % at slow. The sinks are steered
+  instead of switched, and a 96 fF cap with a half-channel dummy holds the step to 0.7 %.
+
+Power-down
+----------
+
+Leakage at ff and 70 °C
+  The first whole-chain power-down run drew 88 nA at fast against the 30 nA row. The CSA's
+  3 uA sink, 30 units with their gates at vss, leaked 28 nA through the CSA branch, the
+  restorer's tails 15 nA, and a weak pull-down with its gate at vdda 11 nA by gate
+  tunnelling (about 5 nA/um² for an nmos gate at vdda at that corner). The CSA's sinks and
+  the restorer's tails now sit on a minimum-length nmos footer that power-down opens, and
+  the pull-down's gate follows the release sequence instead of vdda. The powerdown bench
+  gives 13 nA at fast.
+
+Simulation
+----------
+
+Timestep too small at the input
+  The pulse bench at slow and the rate bench at typical stopped with a timestep too small at
+  the input node, a pA-level node, some µs after a pulse. Gear integration with reltol 1e-4
+  and abstol 1e-14 failed; trap integration, a reltol of 5e-5 and an abstol of 1e-15 each got
+  the pulse bench through but not the 315 µs rate bench. A shunt of 1e13 Ω from every node
+  to ground (``rshunt``, 65 fA at the input's 0.65 V against the sensor's 50 pA) with an
+  abstol of 1e-13 lets the pulse bench run at every corner.
+
+Timestep too small at a comparator edge
+  The count bench at slow and the rate bench at typical still stopped, now at the edge where
+  a comparator regenerates: a debug run of the count bench at slow failed exactly at the
+  rising crossing of comparator L, and the rate bench at the falling edge of comparator H.
+  The comparator's internal nodes had no capacitance but the devices' own, so its edge was
+  a step the integrator could not follow. Each internal node and the output now carry
+  1 fF of wiring, which the drawn cell will have anyway. That got the count bench through
+  at slow; the rate bench still stopped at 67 us, at a falling edge of comparator L, until
+  the charge tolerance below was set.
+
+Timestep too small in the start-up bench
+  With abstol 1e-13 and the shunt together, the start-up bench stopped at typical 1.26 us
+  into the supply ramp, while the wake-phase gates of the bias block switched; either option
+  alone ran. The default charge tolerance of the truncation-error estimate, 10 fC, is about
+  thirty times the charge of a 2,220 e pulse (0.36 fC). A chgtol of 1e-16 runs the start-up
+  bench and the 315 us rate bench at typical (8 of 8 counted after the 4,400 e train), and
+  is the option of every bench: gear, reltol 1e-4, abstol 1e-13, chgtol 1e-16, rshunt 1e13.
+  A trtol of 1, an abstol of 5e-13 and a 1e12 shunt each ran the start-up bench as well.
+  The charge tolerance was chosen because it was the one out of scale with the signal.
+
+Time reversal in the co-simulation
+  At slow the wake bench stopped with "time reversal" from d_cosim while the logic ran with
+  a time precision of 1 ps. With 1 ns precision (the clock is 10 MHz, so no logic event
+  needs finer) the wake bench at slow runs through. The exact sequence of events that
+  reversed time was not traced.
+
+Loop gain sign and stray ac
+  The stability bench first read every phase margin 180° off (the double-injection formula
+  gives the return ratio, which is positive for negative feedback) and then read every loop
+  gain as 1, because the sensor leakage source still carried the noise bench's ac value.
+  The formula is now tested against a transconductance loop solved by hand, and only the
+  noise bench gives the leakage an ac value.

@@ -1,0 +1,173 @@
+Pixel logic
+===========
+
+The pixel logic holds the wake timer, the window logic and a 12-bit counter
+that also serves as the read-out shift register. It is written in
+SystemVerilog (``rtl/pixel_logic.sv``) and runs in ngspice through the
+co-simulation wrapper ``pixel_cosim``. No clock runs while the pixel counts.
+The counter is clocked by a strobe made from the comparator outputs, and clk
+is needed only during the wake and the read.
+
+Ports
+-----
+
+========== ========= ==========================================================
+Port       Direction Function
+========== ========= ==========================================================
+clk        in        10 MHz, runs during the wake and the read
+rst_n      in        low clears the counter, the timer and the flags (asynchronous)
+pd         in        high for power-down
+read       in        shift enable, active together with pd
+sin        in        serial input from the next pixel of the column
+hit_l      in        lower comparator, high while the pulse is above the lower threshold
+hit_h      in        upper comparator, high while the pulse is above the upper threshold
+pd_analog  out       powers the analog chain down, equal to pd and not armed
+fe_reset   out       ends the Rf gate precharge and the shaper's fast restore
+blr_fast   out       holds the CSA reset and, with blr_up, the restorer's window mode
+blr_up     out       high between the end of blr_fast and arming (restorer window mode)
+armed      out       the window logic may count
+sout       out       serial output, equal to count[11]
+count      out       the 12 counter bits, for benches
+========== ========= ==========================================================
+
+hit_l and hit_h are asynchronous. Every other input changes with respect to
+clk as described below.
+
+Wake sequence
+-------------
+
+The wake timer counts rising edges of clk from the fall of pd and is held
+cleared while pd is high. It stops once armed is set, so the clock may be
+stopped after arming. The outputs are registered, so they change on a rising
+edge of clk and do not glitch.
+
+========================== ======= ================================================
+Rising edge after pd falls Time    Event
+========================== ======= ================================================
+pd high                            fe_reset and blr_fast high, blr_up and armed low
+30                         3.0 us  fe_reset falls
+60                         6.0 us  blr_fast falls and blr_up rises
+128                        12.8 us blr_up falls, armed rises and the timer stops
+========================== ======= ================================================
+
+A rising pd clears armed asynchronously. Because pd_analog is pd and not
+armed, it rises only after armed has fallen, and the comparators are forced
+low only after the window logic is disarmed.
+
+Window logic
+------------
+
+A pulse counts when hit_l rose while the pixel was armed and hit_h did not rise
+before hit_l fell. The decision is taken on the falling edge of hit_l.
+
+====================================== ====================== =====
+Rise of hit_l                          hit_h                  Count
+====================================== ====================== =====
+before armed rises                     any                    0
+while armed                            stays low              1
+while armed                            rises while armed      0
+while armed, with pd rising before the any                    0
+fall of hit_l
+====================================== ====================== =====
+
+The started and veto flags are each the difference of two flops. The set flop
+moves on the rising edge of hit_l (started) or hit_h (veto), and only while
+armed. The clear flop copies the set flop on the falling edge of hit_l, so
+both flags clear on the same edge that samples them. A flag can therefore not
+be set while the pixel is disarmed, and a hit_h edge before arming leaves no
+veto behind.
+
+The count strobe is the difference of a request flop and an acknowledge flop.
+The request toggles on a counted fall of hit_l. The acknowledge copies it on
+the next rise of hit_l, or when armed falls. Only one of the two moves at a
+time, so the strobe has one clean rising edge per count whatever the gate
+delays. The acknowledge on disarm returns the strobe low before a read.
+
+Two races are inherent and either outcome is correct. A pulse whose hit_l
+rises on the same edge that sets armed may or may not count. An in-window
+pulse whose hit_l falls within a few gate delays of a rising pd may or may not
+count.
+
+Read-out
+--------
+
+With pd and read both high, the counter is a shift register on clk. Every
+rising edge of clk moves the count one place towards the MSB and loads sin
+into the LSB. sout is count[11], so the count leaves MSB first, and a reader
+samples sout before each rising edge. Twelve edges shift one pixel out and
+its neighbour's count in. With sout of each pixel connected to sin of the
+next, a column of N pixels is read in 12 N edges, and a read leaves zero in
+every pixel whose chain input is low. The count is kept through power-down
+and through a later wake until it is read.
+
+clk reaches the counter only through a clock gate whose enable (pd and read)
+is latched while clk is low. Changing read or pd while clk is high therefore
+makes no extra edge. A controller can raise read just after a rising edge of
+clk, and the next rising edge is the first shift.
+
+Reset
+-----
+
+rst_n clears the counter, the timer, the wake outputs, both flags and the
+strobe flops asynchronously. The clock-gate latch has no reset and follows
+pd and read whenever clk is low. The asynchronous clears act on edges in an
+RTL simulation, so a testbench must drive rst_n low (or pd high) after time
+zero.
+
+Co-simulation
+-------------
+
+``pixel_cosim`` has one input vector and one output vector.
+
+========== ============================================================
+Vector     Bits, MSB first
+========== ============================================================
+din[6:0]   hit_h, hit_l, sin, read, pd, rst_n, clk
+dout[17:0] count[11:0], armed, sout, blr_up, blr_fast, fe_reset, pd_analog
+========== ============================================================
+
+The d_cosim element in ``benches/pixel_logic.inc`` lists vector elements in
+the same order, because the Icarus interface maps the first element of a
+port to its most significant bit. Each port that meets the bench or an analog
+block passes through a kit sg13g2_buf_1 powered from vddd and vss and then an
+adc_bridge or a dac_bridge; the counter bits, sout and armed, which only the
+benches read, come straight from a dac_bridge.
+
+============================== ==============================================
+Element                        Setting
+============================== ==============================================
+adc_bridge                     in_low = in_high = 0.6 V, 1 ns delay
+d_cosim                        simulation = "ivlng", 1 ns output delay
+dac_bridge                     0 and 1.2 V, 1 ns edges
+vvp file                       ``$ROOT/build/logic/pixel_cosim.vvp``
+============================== ==============================================
+
+The adc_bridge thresholds are equal because a level between them is passed
+to Verilog as x, and a 0 to x to 1 sequence is two rising edges. From an input
+pin to an output pin the delay is about 3.3 ns (pd to pd_analog in the smoke
+test). Only one pixel_logic instance can run in an ngspice process, because a
+second Icarus instance stopped ngspice 45 with a segmentation fault.
+
+Verification
+------------
+
+``make logic`` builds ``build/logic/pixel_cosim.vvp``. ``make test-logic``
+runs the directed testbenches in ``tests/logic`` under Icarus, and ``make
+test-cosim`` runs the ngspice smoke test with the kit buffers at typical.
+
+=============== ============================================================== ======
+Testbench       Cases                                                          Checks
+=============== ============================================================== ======
+tb_arming       wake timing, hit_l pulses of 100 to 800 ns swept across arming  979
+                in 10 ns steps, hit_h edges before arming, window cases
+tb_powerdown    pd rising from -2 to +2 ns around each edge of a 4,400 e pulse  746
+                in 0.1 ns steps, comparator delay 0 and 3 ns, pd after an
+                in-window pulse
+tb_readout      counts 0x801, 0xFFF, 0x000 and 0x555 read with pd and read     137
+                changing in both clock phases, 24-bit reads of two chained
+                pixels, a count kept through a second wake
+tb_reset        reset from unknown inputs, during a pulse, a read and the      30
+                wake, with no unknown output afterwards
+cosim_smoke     wake timing, a pulse across arming, four in-window pulses and  8 figures
+                one above the window, a 12-bit read (ngspice, typical)
+=============== ============================================================== ======

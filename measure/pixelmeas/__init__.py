@@ -1,0 +1,1 @@
+"""Figures of the sabcountpixel benches, computed from the tables the decks write."""

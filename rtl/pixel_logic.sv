@@ -1,0 +1,115 @@
+`timescale 1ns/1ns
+
+module pixel_logic (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        pd,
+    input  logic        read,
+    input  logic        sin,
+    input  logic        hit_l,
+    input  logic        hit_h,
+    output logic        pd_analog,
+    output logic        fe_reset,
+    output logic        blr_fast,
+    output logic        blr_up,
+    output logic        armed,
+    output logic        sout,
+    output logic [11:0] count
+);
+
+    localparam int FE_RESET_CYCLES = 30;
+    localparam int BLR_FAST_CYCLES = 60;
+    localparam int ARM_CYCLES      = 128;
+
+    // wake timer
+    logic                          wake_clear;
+    logic [$clog2(ARM_CYCLES)-1:0] timer;
+
+    assign wake_clear = pd | ~rst_n;
+
+    always_ff @(posedge clk or posedge wake_clear)
+        if (wake_clear) begin
+            timer    <= '0;
+            fe_reset <= 1'b1;
+            blr_fast <= 1'b1;
+            blr_up   <= 1'b0;
+            armed    <= 1'b0;
+        end else if (!armed) begin
+            timer    <= timer + 1'b1;
+            fe_reset <= timer < FE_RESET_CYCLES - 1;
+            blr_fast <= timer < BLR_FAST_CYCLES - 1;
+            blr_up   <= timer >= BLR_FAST_CYCLES - 1 && timer < ARM_CYCLES - 1;
+            armed    <= timer == ARM_CYCLES - 1;
+        end
+
+    // pd_analog cannot rise before armed has fallen, so the disarm comes first
+    assign pd_analog = pd & ~armed;
+
+    // window flags
+    // Each flag is the difference of two flops. The set flop moves on a rising
+    // edge while armed, and the clear flop follows it on the falling hit_l that
+    // samples the flag, so both flags clear on the same edge as the count.
+    logic started_set, started_clear, started;
+    logic veto_set, veto_clear, veto;
+    logic qualified;
+
+    always_ff @(posedge hit_l or negedge rst_n)
+        if (!rst_n)     started_set <= 1'b0;
+        else if (armed) started_set <= ~started_clear;
+
+    always_ff @(posedge hit_h or negedge rst_n)
+        if (!rst_n)     veto_set <= 1'b0;
+        else if (armed) veto_set <= ~veto_clear;
+
+    always_ff @(negedge hit_l or negedge rst_n)
+        if (!rst_n) begin
+            started_clear <= 1'b0;
+            veto_clear    <= 1'b0;
+        end else begin
+            started_clear <= started_set;
+            veto_clear    <= veto_set;
+        end
+
+    assign started   = started_set ^ started_clear;
+    assign veto      = veto_set ^ veto_clear;
+    assign qualified = started & ~veto & armed;
+
+    // count strobe
+    // The request toggles on a counted fall of hit_l, and the acknowledge
+    // follows it on the next rise of hit_l or on disarm. Only one of the two
+    // moves at a time, so the strobe between them has clean edges.
+    logic count_request, count_acknowledge, acknowledge_clock, strobe;
+
+    assign acknowledge_clock = hit_l | ~armed;
+
+    always_ff @(negedge hit_l or negedge rst_n)
+        if (!rst_n) count_request <= 1'b0;
+        else        count_request <= count_request ^ qualified;
+
+    always_ff @(posedge acknowledge_clock or negedge rst_n)
+        if (!rst_n) count_acknowledge <= 1'b0;
+        else        count_acknowledge <= count_request;
+
+    assign strobe = count_request ^ count_acknowledge;
+
+    // read-out clock gate
+    logic shift_enable, shift_clock;
+
+    always_latch
+        if (!clk) shift_enable <= pd & read;
+
+    assign shift_clock = clk & shift_enable;
+
+    // counter and shift register
+    logic count_clock;
+
+    assign count_clock = strobe | shift_clock;
+
+    always_ff @(posedge count_clock or negedge rst_n)
+        if (!rst_n)  count <= '0;
+        else if (pd) count <= {count[10:0], sin};
+        else         count <= count + 1'b1;
+
+    assign sout = count[11];
+
+endmodule

@@ -1,0 +1,192 @@
+import cmath
+import math
+
+import pytest
+
+from pixelmeas import count, loop, noise, pulse, settle, table
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# tables
+
+def test_table_reads_columns(tmp_path):
+    columns = table.read(write(tmp_path / "a.txt", "time v(a)\n0 1\n1e-6 2\n2e-6 4\n"), needed=["v(a)"])
+    assert columns["time"] == [0.0, 1e-6, 2e-6]
+    assert columns["v(a)"] == [1.0, 2.0, 4.0]
+
+
+@pytest.mark.parametrize("text", [
+    "time v(a)\n0 1\n1e-6\n2e-6 4\n",
+    "time v(a)\n0 1\n1e-6 nan\n2e-6 4\n",
+    "time v(a)\n0 1\n1e-6 x\n2e-6 4\n",
+    "time v(a)\n0 1\n",
+    "time v(a)\n0 1\n0 2\n1e-6 3\n",
+    "time time\n0 1\n1 2\n2 3\n",
+])
+def test_table_refuses_garbled_input(tmp_path, text):
+    with pytest.raises(table.TableError):
+        table.read(write(tmp_path / "a.txt", text))
+
+
+def test_table_missing_file_and_column(tmp_path):
+    with pytest.raises(table.TableError):
+        table.read(tmp_path / "none.txt")
+    with pytest.raises(table.TableError):
+        table.read(write(tmp_path / "a.txt", "time v(a)\n0 1\n1 2\n2 3\n"), needed=["v(b)"])
+
+
+def test_at_interpolates_and_refuses_outside():
+    assert table.at([0, 1, 2], [0, 10, 30], 1.5) == pytest.approx(20)
+    with pytest.raises(table.TableError):
+        table.at([0, 1, 2], [0, 10, 30], 2.5)
+
+
+def test_mean_of_a_ramp():
+    t = [k * 1e-6 for k in range(11)]
+    assert table.mean(t, [2 * k for k in range(11)], 0, 10e-6) == pytest.approx(10)
+
+
+# pulse shape
+
+def crrc2(tau, height, start, stop, step):
+    t = [start + k * step for k in range(int((stop - start) / step) + 1)]
+    v = [0.0 if x < 0 else height * (x / tau) ** 2 * math.exp(-x / tau) / 2 for x in t]
+    return t, v
+
+
+def test_crrc2_peak_is_0271_at_two_tau():
+    t, v = crrc2(140e-9, 1.0, -1e-6, 3e-6, 1e-9)
+    height, when = pulse.peak(t, v, 0, 3e-6, 0.0)
+    assert height == pytest.approx(2 * math.exp(-2), rel=1e-3)
+    assert when == pytest.approx(280e-9, abs=2e-9)
+
+
+def test_peak_is_measured_from_the_baseline_and_undershoot_is_positive_below():
+    t = [0, 1, 2, 3, 4]
+    v = [0.60, 0.61, 0.70, 0.62, 0.59]
+    height, when = pulse.peak(t, v, 0, 4, 0.60)
+    assert height == pytest.approx(0.10)
+    assert when == 2
+    assert pulse.undershoot(t, v, 2, 4, 0.60) == pytest.approx(0.01)
+    assert pulse.undershoot(t, [0.60, 0.61, 0.70, 0.62, 0.61], 2, 4, 0.60) == pytest.approx(-0.01)
+
+
+def test_tail_is_a_share_of_the_height_on_either_side():
+    t = [0, 1e-6, 2e-6, 3e-6]
+    assert pulse.tail_pct(t, [0.6, 0.7, 0.602, 0.6], 0, 2e-6, 0.6, 0.1) == pytest.approx(2.0)
+    assert pulse.tail_pct(t, [0.6, 0.7, 0.598, 0.6], 0, 2e-6, 0.6, 0.1) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        pulse.tail_pct(t, [0.6] * 4, 0, 2e-6, 0.6, 0.0)
+
+
+# settling
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_exponential_settles_at_tau_log_ratio(sign):
+    tau, error, band = 2e-6, 10e-3, 2e-3
+    t = [k * 10e-9 for k in range(3001)]
+    v = [0.65 + sign * error * math.exp(-x / tau) for x in t]
+    assert settle.settle_time(t, v, 0, 0.65, band) == pytest.approx(tau * math.log(error / band), rel=2e-3)
+
+
+def test_settle_counts_from_start_and_takes_the_last_exit():
+    t = [0, 1, 2, 3, 4, 5, 6]
+    v = [1.0, 0.0, 0.0, 0.5, 0.0, 0.0, 0.0]
+    assert settle.settle_time(t, v, 1, 0.0, 0.1) == pytest.approx(3.8 - 1, abs=1e-9)
+    assert settle.settle_time(t, [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.5], 0, 0.0, 0.1) is None
+    with pytest.raises(ValueError):
+        settle.settle_time(t, v, 0, 0.0, 0.0)
+
+
+# counter
+
+def bits_table(values, times, threshold_high=1.2):
+    columns = {"time": list(times)}
+    for bit in range(12):
+        columns[f"c{bit}"] = [threshold_high * ((value >> bit) & 1) for value in values]
+    return columns
+
+
+def test_word_reads_each_bit_in_place():
+    columns = bits_table([0x000, 0x801, 0x801, 0x3C5], [0, 1, 2, 3])
+    assert count.word(columns, 1.5, 0.6) == 0x801
+    assert count.word(columns, 3.0, 0.6) == 0x3C5
+
+
+def test_serial_samples_before_each_rising_edge_msb_first():
+    value = 0x801
+    t, clock, data = [], [], []
+    bits = [(value >> (11 - k)) & 1 for k in range(12)]
+    step = 10e-9
+    for k in range(12):
+        base = k * 100e-9
+        for j in range(10):
+            t.append(base + j * step)
+            clock.append(1.2 if j >= 5 else 0.0)
+            data.append(1.2 * (bits[k] if j < 5 else (bits[k + 1] if k < 11 else 0)))
+    # data changes on the rising edge, so a sample taken after it would read 0x002
+    assert count.serial(t, clock, data, 0, 0.6) == 0x801
+
+
+def test_serial_fails_on_too_few_edges():
+    with pytest.raises(table.TableError):
+        count.serial([0, 1, 2, 3], [0, 1.2, 0, 1.2], [0, 0, 0, 0], 0, 0.6)
+
+
+# noise
+
+def test_enc_of_white_noise_over_a_known_band():
+    frequency = [1e3 * k for k in range(1, 1001)]
+    density = [20e-9] * len(frequency)
+    rms = 20e-9 * math.sqrt(frequency[-1] - frequency[0])
+    gain = 40e-6
+    assert noise.enc(frequency, density, gain) == pytest.approx(rms / gain, rel=1e-9)
+
+
+def test_enc_refuses_bad_spectra():
+    with pytest.raises(ValueError):
+        noise.enc([1, 2], [1e-9], 1e-6)
+    with pytest.raises(ValueError):
+        noise.enc([2, 1], [1e-9, 1e-9], 1e-6)
+    with pytest.raises(ValueError):
+        noise.enc([1, 2], [1e-9, 1e-9], 0.0)
+
+
+# loop gain
+
+def test_tian_gives_the_return_ratio_of_a_known_loop():
+    # 1 mS into 10 k, fed back through 1 k into 1 k: |T| = 1m * (10k || 2k) * 0.5 = 0.833.
+    # Injections read from ngspice with the transconductance sinking from the driver node
+    # (negative feedback), and then reversed (positive feedback).
+    assert loop.tian((0.0909091, -4.54545e-05), (909.091, 0.545455)) == pytest.approx(0.8333333, rel=1e-4)
+    assert loop.tian((1.0, -5e-4), (1e4, -4.0)) == pytest.approx(-0.8333333, rel=1e-6)
+
+
+def two_pole(a0, f1, f2, frequency):
+    return [a0 / ((1 + 1j * f / f1) * (1 + 1j * f / f2)) for f in frequency]
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = [10 ** (k / 50) for k in range(0, 451)]
+    a0, f1, f2 = 1000.0, 1e3, 1e6
+    margin, crossing = loop.phase_margin(frequency, two_pole(a0, f1, f2, frequency))
+    lo, hi = 1e3, 1e8
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if abs(a0 / ((1 + 1j * mid / f1) * (1 + 1j * mid / f2))) > 1:
+            lo = mid
+        else:
+            hi = mid
+    exact = 180 + math.degrees(cmath.phase(a0 / ((1 + 1j * lo / f1) * (1 + 1j * lo / f2))))
+    assert margin == pytest.approx(exact, abs=0.5)
+    assert crossing == pytest.approx(lo, rel=0.02)
+
+
+def test_phase_margin_none_without_gain():
+    frequency = [1, 10, 100]
+    assert loop.phase_margin(frequency, [0.5, 0.4, 0.3]) is None
+    assert loop.phase_margin(frequency, [5, 4, 3]) is None
