@@ -19,9 +19,8 @@ out serially. The analog chain powers down between frames and wakes in a fixed s
 ## Results
 
 Figures from the schematic with estimated wire loads (no layout is drawn yet), at tt (1.2 V,
-27 °C), slow (ss, 1.08 V, -20 °C) and fast (ff, 1.32 V, 70 °C). Noise and stability come from
-`signoff sim signoff/sabcountpixel.toml noise stability --corner tt,slow,fast`; every other
-figure from `signoff run signoff/sabcountpixel.toml` of the same sources. Limits are the
+27 °C), slow (ss, 1.08 V, -20 °C) and fast (ff, 1.32 V, 70 °C), all from the run of
+`signoff run signoff/sabcountpixel.toml` inside `.ci/run` on a clean clone. Limits are the
 specification's and the project's own rows from the design review; the budget is the plan's
 estimate. A missed or unmeasured figure stands in `signoff/pending` with its reason.
 
