@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each note records a failure met while designing the first channel, its cause and the fix.
-The figures come from ``signoff sim`` runs of the schematic at typical unless a corner is named.
+The figures come from runs of the schematic at typical unless a corner is named: the figures of
+open notes from ``signoff run signoff/sabcountpixel.toml`` inside ``.ci/run``, the others from
+``signoff sim`` runs of one bench made while the fault was being found.
 
 Charge amplifier
 ----------------
