@@ -6,18 +6,14 @@
 + pd_analog fe_reset blr_fast blr_up sout armed
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11
 
-* input buffers
-xin_clk   clk_b   clk   vddd vss sg13g2_buf_1
-xin_rst_n rst_n_b rst_n vddd vss sg13g2_buf_1
-xin_pd    pd_b    pd    vddd vss sg13g2_buf_1
-xin_read  read_b  read  vddd vss sg13g2_buf_1
-xin_sin   sin_b   sin   vddd vss sg13g2_buf_1
+* the comparator outputs pass through kit buffers; the bench inputs reach the bridge through
+* their own source resistors, because a transistor buffer on clk costs about 50 time steps an edge
 xin_hit_l hit_l_b hit_l vddd vss sg13g2_buf_1
 xin_hit_h hit_h_b hit_h vddd vss sg13g2_buf_1
 
 * equal thresholds, so that a slow edge never passes through an unknown state
 * (0 to x to 1 would be two rising edges in Verilog)
-ain [clk_b rst_n_b pd_b read_b sin_b hit_l_b hit_h_b]
+ain [clk rst_n pd read sin hit_l_b hit_h_b]
 + [clk_d rst_n_d pd_d read_d sin_d hit_l_d hit_h_d] logic_in
 .model logic_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=1n fall_delay=1n
 
