@@ -8,22 +8,23 @@ xinvpd_n pdb pd vss vss sg13_lv_nmos w=0.15u l=0.5u $ minimum
 xinvfe_p feb precharge vdda vdda sg13_lv_pmos w=0.15u l=1u $ off in power-down, low leak
 xinvfe_n feb precharge vss vss sg13_lv_nmos w=0.15u l=0.5u $ minimum
 
-* reference, gm of the unit near ln 8 / r
-xp1 nbc pb vdda vdda sg13_lv_pmos w=0.5u l=4u $ vbp unit
-xm1c nbc nbc nb vss sg13_lv_nmos w=0.5u l=1u $ vbnc unit, puts the cascode gate one vgs up
-xm1 nb nb vss vss sg13_lv_nmos w=0.5u l=4u $ vbn unit at 100 na
-xp2 pb pb vdda vdda sg13_lv_pmos w=0.5u l=4u $ vbp unit at 100 na
-xp2sw pb2 pd pb vdda sg13_lv_pmos w=1u l=0.5u $ cuts the branch in power-down, drop taken by the cascode
-xm2cas pb2 nbc m2d vss sg13_lv_nmos w=4u l=1u ng=8 $ eight cascode units, m2d sits at vbn like m1
-xm2a m2d nb ref vss sg13_lv_nmos w=0.5u l=4u $ one of eight units, ratio 8
-xm2b m2d nb ref vss sg13_lv_nmos w=0.5u l=4u $ one of eight units, ratio 8
-xm2c m2d nb ref vss sg13_lv_nmos w=0.5u l=4u $ one of eight units, ratio 8
-xm2d m2d nb ref vss sg13_lv_nmos w=0.5u l=4u $ one of eight units, ratio 8
-xm2e m2d nb ref vss sg13_lv_nmos w=0.5u l=4u $ one of eight units, ratio 8
-xm2f m2d nb ref vss sg13_lv_nmos w=0.5u l=4u $ one of eight units, ratio 8
-xm2g m2d nb ref vss sg13_lv_nmos w=0.5u l=4u $ one of eight units, ratio 8
-xm2h m2d nb ref vss sg13_lv_nmos w=0.5u l=4u $ one of eight units, ratio 8
-xr1 ref vss vss rhigh w=0.5u l=46u b=4 $ about 0.75 mohm, 100 na at tt
+* reference at three units, so that its own noise is a third of one unit's in the copies; gm
+* of a unit near ln 8 / r, with r on rppd for a small spread over corners
+xp1 nbc pb vdda vdda sg13_lv_pmos w=1.5u l=4u ng=3 $ three vbp units
+xm1c nbc nbc nb vss sg13_lv_nmos w=1.5u l=1u ng=3 $ three vbnc units, put the cascode gate one vgs up
+xm1 nb nb vss vss sg13_lv_nmos w=1.5u l=4u ng=3 $ three vbn units at 300 na
+xp2 pb pb vdda vdda sg13_lv_pmos w=1.5u l=4u ng=3 $ three vbp units at 300 na
+xp2sw pb2 pd pb vdda sg13_lv_pmos w=3u l=0.5u $ cuts the branch in power-down, drop taken by the cascode
+xm2cas pb2 nbc m2d vss sg13_lv_nmos w=12u l=1u ng=24 $ 24 cascode units, m2d sits at vbn like m1
+xm2a m2d nb ref vss sg13_lv_nmos w=1.5u l=4u ng=3 $ one of eight, ratio 8
+xm2b m2d nb ref vss sg13_lv_nmos w=1.5u l=4u ng=3 $ one of eight, ratio 8
+xm2c m2d nb ref vss sg13_lv_nmos w=1.5u l=4u ng=3 $ one of eight, ratio 8
+xm2d m2d nb ref vss sg13_lv_nmos w=1.5u l=4u ng=3 $ one of eight, ratio 8
+xm2e m2d nb ref vss sg13_lv_nmos w=1.5u l=4u ng=3 $ one of eight, ratio 8
+xm2f m2d nb ref vss sg13_lv_nmos w=1.5u l=4u ng=3 $ one of eight, ratio 8
+xm2g m2d nb ref vss sg13_lv_nmos w=1.5u l=4u ng=3 $ one of eight, ratio 8
+xm2h m2d nb ref vss sg13_lv_nmos w=1.5u l=4u ng=3 $ one of eight, ratio 8
+xr1 ref vss vss rppd w=0.5u l=50u b=9 $ about 0.26 mohm, 300 na at tt
 
 * start-up, kicked by the rise of pdb after a supply ramp or power-down
 xck pdb kick cap_cmim w=6u l=6u $ 54 ff against about 25 ff on kick

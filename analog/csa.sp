@@ -23,5 +23,8 @@ xcinj inj in cap_cmim w=1.14u l=1.14u $ cinj 2.1 ff, the smallest mim
 * reset across cf
 xm7 rstb reset vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ inverter
 xm8 rstb reset vss vss sg13_lv_nmos w=0.15u l=0.13u $ inverter
-xm9 out rstb in vdda sg13_lv_pmos w=0.15u l=0.13u $ smallest switch, least charge on the input at release
+xm9 out rstb in vdda sg13_lv_pmos w=0.3u l=0.13u $ switch, twice the dummy, so half its channel charge is what the dummy takes back
+xm13 rstd rstb vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ inverter, so the dummy turns on after the switch turns off
+xm14 rstd rstb vss vss sg13_lv_nmos w=0.15u l=0.13u $ inverter
+xm15 in rstd in vdda sg13_lv_pmos w=0.15u l=0.13u $ dummy
 .ends

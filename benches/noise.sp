@@ -2,6 +2,7 @@ noise: output noise at shaped and the small-signal charge gain from a 100 e puls
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/pixel.inc
 .include $ROOT/benches/counting.inc
+.include $ROOT/benches/thresholds.inc
 .include $ROOT/benches/steady.inc
 .param kb=1.380649e-23
 

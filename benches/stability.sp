@@ -1,11 +1,12 @@
 stability: loop gains by double injection at each loop's pair of ports
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/counting.inc
+.include $ROOT/benches/thresholds.inc
 .include $ROOT/benches/steady.inc
 
 * every loop is closed through a probe pair: vprobe from load to driver, iprobe into the load
 xpixel vdda vss in inj vbl vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3
-+ pd_analog fe_reset blr_fast blr_up hit_l hit_h
++ pd_analog fe_reset blr_fast csa_reset hit_l hit_h
 + gate csa_x csa_xg sum sumg sh_y sh_yg shaped blr_in pixel_analog
 vp_gate gate in dc 0 ac 0
 ip_gate 0 gate dc 0 ac 0
@@ -21,14 +22,10 @@ ip_blr_in 0 blr_in dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-foreach mode 0 1 2
+foreach mode 0 1
   alter vfast dc = 0
-  alter vup dc = 0
   if $mode = 1
     alter vfast dc = 1
-  end
-  if $mode = 2
-    alter vup dc = 1
   end
   foreach load gate csa_xg sumg sh_yg blr_in
     foreach kind v i

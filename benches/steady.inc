@@ -2,15 +2,12 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* restorer mode for dc, ac and noise analyses: counting with both selects at 0, the fast restore
-* (fe_reset high) with fast_select at 1, the window before arming with up_select at 1
-bfin fe_reset_in 0 v = {vdd} * v(fast_select)
+* counting mode for dc, ac and noise analyses; fast_select at 1 puts the restorer in its fast mode
+xbfe fe_reset logic_low vddd vss sg13g2_buf_1
+xbcr csa_reset logic_low vddd vss sg13g2_buf_1
+bfin blr_fast_in 0 v = {vdd} * v(fast_select)
 vfast fast_select 0 0
-xbfe fe_reset fe_reset_in vddd vss sg13g2_buf_1
-xbbf blr_fast logic_low vddd vss sg13g2_buf_1
-bupin blr_up_in 0 v = {vdd} * v(up_select)
-vup up_select 0 0
-xbup blr_up blr_up_in vddd vss sg13g2_buf_1
+xbbf blr_fast blr_fast_in vddd vss sg13g2_buf_1
 
 * the summing node's dc is set by a restorer of a few pA, so a cold operating point can land
 * in a state the circuit never reaches from its wake sequence. This bench-side servo (ideal,
