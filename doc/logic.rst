@@ -6,15 +6,16 @@ that also serves as the read-out shift register. It is written in
 SystemVerilog (``rtl/pixel_logic.sv``) and runs in ngspice through the
 co-simulation wrapper ``pixel_cosim``. No clock runs while the pixel counts.
 The counter is clocked by a strobe made from the comparator outputs, and clk
-is needed only during the wake and the read.
+is needed only during the wake, the blank that follows it and the read.
 
 Ports
 -----
 
-========== ========= ==========================================================
+========== ========= ==============================================================
 Port       Direction Function
-========== ========= ==========================================================
-clk        in        10 MHz, runs during the wake and the read
+========== ========= ==============================================================
+clk        in        10 MHz, must run from the fall of pd until the blank ends
+                     (cycle 136) and during the read
 rst_n      in        low clears the counter, the timer and the flags (asynchronous)
 pd         in        high for power-down
 read       in        shift enable, active together with pd
@@ -22,13 +23,13 @@ sin        in        serial input from the next pixel of the column
 hit_l      in        lower comparator, high while the pulse is above the lower threshold
 hit_h      in        upper comparator, high while the pulse is above the upper threshold
 pd_analog  out       powers the analog chain down, equal to pd and not armed
-fe_reset   out       ends the Rf gate precharge and the shaper's fast restore
-blr_fast   out       holds the CSA reset and, with blr_up, the restorer's window mode
-blr_up     out       high between the end of blr_fast and arming (restorer window mode)
-armed      out       the window logic may count
+fe_reset   out       high for the Rf gate precharge and the shaper's fast restore
+csa_reset  out       high to hold the CSA in reset
+blr_fast   out       high for the restorer's fast settling
+armed      out       high from cycle 128, and the window opens 8 cycles later
 sout       out       serial output, equal to count[11]
 count      out       the 12 counter bits, for benches
-========== ========= ==========================================================
+========== ========= ==============================================================
 
 hit_l and hit_h are asynchronous. Every other input changes with respect to
 clk as described below.
@@ -37,18 +38,29 @@ Wake sequence
 -------------
 
 The wake timer counts rising edges of clk from the fall of pd and is held
-cleared while pd is high. It stops once armed is set, so the clock may be
-stopped after arming. The outputs are registered, so they change on a rising
-edge of clk and do not glitch.
+cleared while pd is high. It runs on through the blank after arming and stops
+when the blank ends, so clk may be stopped from cycle 136 on. The outputs are
+registered, so they change on a rising edge of clk and do not glitch.
 
 ========================== ======= ================================================
 Rising edge after pd falls Time    Event
 ========================== ======= ================================================
-pd high                            fe_reset and blr_fast high, blr_up and armed low
+pd high                            fe_reset, csa_reset and blr_fast high, armed low
 30                         3.0 us  fe_reset falls
-60                         6.0 us  blr_fast falls and blr_up rises
-128                        12.8 us blr_up falls, armed rises and the timer stops
+45                         4.5 us  csa_reset falls
+70                         7.0 us  blr_fast falls
+128                        12.8 us armed rises and the blank starts
+136                        13.6 us the blank ends, the window opens and the timer
+                                   stops
 ========================== ======= ================================================
+
+A pulse whose charge arrived before arming can still cross the lower threshold
+after armed rises. A pulse near the threshold crosses at its peak, up to about
+0.6 us after arming at the slow corner. For 8 cycles (0.8 us) after armed
+rises, started and veto are therefore held clear, and the window opens on the
+clk edge that ends the blank. A pulse whose hit_l rose during the blank does
+not count, even if it falls after the blank ends. If clk stops before cycle
+136, armed is high but the pixel never counts.
 
 A rising pd clears armed asynchronously. Because pd_analog is pd and not
 armed, it rises only after armed has fallen, and the comparators are forced
@@ -57,36 +69,40 @@ low only after the window logic is disarmed.
 Window logic
 ------------
 
-A pulse counts when hit_l rose while the pixel was armed and hit_h did not rise
-before hit_l fell. The decision is taken on the falling edge of hit_l.
+A pulse counts when hit_l rose while the window was open and hit_h did not
+rise before hit_l fell. The decision is taken on the falling edge of hit_l.
 
 ====================================== ====================== =====
 Rise of hit_l                          hit_h                  Count
 ====================================== ====================== =====
-before armed rises                     any                    0
-while armed                            stays low              1
-while armed                            rises while armed      0
-while armed, with pd rising before the any                    0
-fall of hit_l
+before the blank ends                  any                    0
+after the blank ends                   stays low              1
+after the blank ends                   rises before hit_l     0
+                                       falls
+after the blank ends, with pd rising   any                    0
+before the fall of hit_l
 ====================================== ====================== =====
 
 The started and veto flags are each the difference of two flops. The set flop
 moves on the rising edge of hit_l (started) or hit_h (veto), and only while
-armed. The clear flop copies the set flop on the falling edge of hit_l, so
-both flags clear on the same edge that samples them. A flag can therefore not
-be set while the pixel is disarmed, and a hit_h edge before arming leaves no
-veto behind.
+the window is open. The clear flop copies the set flop on the falling edge of
+hit_l, so both flags clear on the same edge that samples them. A flag can
+therefore not be set before the blank ends or after a disarm, and a hit_h edge
+before then leaves no veto behind.
 
 The count strobe is the difference of a request flop and an acknowledge flop.
 The request toggles on a counted fall of hit_l. The acknowledge copies it on
-the next rise of hit_l, or when armed falls. Only one of the two moves at a
-time, so the strobe has one clean rising edge per count whatever the gate
-delays. The acknowledge on disarm returns the strobe low before a read.
+the next rise of hit_l, or when the window closes. Only one of the two moves
+at a time, so the strobe has one clean rising edge per count whatever the
+gate delays. The acknowledge on disarm returns the strobe low before a read.
 
 Two races are inherent and either outcome is correct. A pulse whose hit_l
-rises on the same edge that sets armed may or may not count. An in-window
-pulse whose hit_l falls within a few gate delays of a rising pd may or may not
-count.
+rises on the clk edge that ends the blank may or may not count, but it counts
+at most once and the next pulse counts normally. Because the blank outlasts
+the latest crossing of a pulse from before arming, such a pulse came after
+arming, and the race can lose one photon but never count an early one. An
+in-window pulse whose hit_l falls within a few gate delays of a rising pd may
+or may not count.
 
 Read-out
 --------
@@ -108,11 +124,11 @@ clk, and the next rising edge is the first shift.
 Reset
 -----
 
-rst_n clears the counter, the timer, the wake outputs, both flags and the
-strobe flops asynchronously. The clock-gate latch has no reset and follows
-pd and read whenever clk is low. The asynchronous clears act on edges in an
-RTL simulation, so a testbench must drive rst_n low (or pd high) after time
-zero.
+rst_n clears the counter, the timer, the wake outputs, the window, both flags
+and the strobe flops asynchronously. The clock-gate latch has no reset and
+follows pd and read whenever clk is low. The asynchronous clears act on edges
+in an RTL simulation, so a testbench must drive rst_n low (or pd high) after
+time zero.
 
 Co-simulation
 -------------
@@ -123,7 +139,7 @@ Co-simulation
 Vector     Bits, MSB first
 ========== ============================================================
 din[6:0]   hit_h, hit_l, sin, read, pd, rst_n, clk
-dout[17:0] count[11:0], armed, sout, blr_up, blr_fast, fe_reset, pd_analog
+dout[17:0] count[11:0], armed, sout, csa_reset, blr_fast, fe_reset, pd_analog
 ========== ============================================================
 
 The d_cosim element in ``benches/pixel_logic.inc`` lists vector elements in
@@ -155,19 +171,25 @@ Verification
 runs the directed testbenches in ``tests/logic`` under Icarus, and ``make
 test-cosim`` runs the ngspice smoke test with the kit buffers at typical.
 
-=============== ============================================================== ======
+=============== ============================================================== =========
 Testbench       Cases                                                          Checks
-=============== ============================================================== ======
-tb_arming       wake timing, hit_l pulses of 100 to 800 ns swept across arming  979
-                in 10 ns steps, hit_h edges before arming, window cases
-tb_powerdown    pd rising from -2 to +2 ns around each edge of a 4,400 e pulse  746
+=============== ============================================================== =========
+tb_arming       wake timing, hit_l pulses of 100 to 800 ns swept in 10 ns      2284
+                steps from before arming to after the blank, hit_l rising
+                1 ns before, 1 ns after and on the edge that ends the blank,
+                pulses across the end of the blank, clk stopped in the
+                blank, hit_h edges before arming and in the blank, window
+                cases
+tb_powerdown    pd rising from -2 to +2 ns around each edge of a 4,400 e pulse 746
                 in 0.1 ns steps, comparator delay 0 and 3 ns, pd after an
                 in-window pulse
 tb_readout      counts 0x801, 0xFFF, 0x000 and 0x555 read with pd and read     137
                 changing in both clock phases, 24-bit reads of two chained
                 pixels, a count kept through a second wake
-tb_reset        reset from unknown inputs, during a pulse, a read and the      30
-                wake, with no unknown output afterwards
-cosim_smoke     wake timing, a pulse across arming, four in-window pulses and  8 figures
-                one above the window, a 12-bit read (ngspice, typical)
-=============== ============================================================== ======
+tb_reset        reset from unknown inputs, during a pulse, a read and the      31
+                wake, a pulse in the last cycle of the blank, with no unknown
+                output afterwards
+cosim_smoke     wake timing, a pulse across arming and one across the end of   9 figures
+                the blank, four in-window pulses and one above the window, a
+                12-bit read (ngspice, typical)
+=============== ============================================================== =========

@@ -19,7 +19,7 @@ module pixel_cosim (
         .pd_analog (dout[0]),
         .fe_reset  (dout[1]),
         .blr_fast  (dout[2]),
-        .blr_up    (dout[3]),
+        .csa_reset (dout[3]),
         .sout      (dout[4]),
         .armed     (dout[5]),
         .count     (dout[17:6])

@@ -10,36 +10,46 @@ module pixel_logic (
     input  logic        hit_h,
     output logic        pd_analog,
     output logic        fe_reset,
+    output logic        csa_reset,
     output logic        blr_fast,
-    output logic        blr_up,
     output logic        armed,
     output logic        sout,
     output logic [11:0] count
 );
 
-    localparam int FE_RESET_CYCLES = 30;
-    localparam int BLR_FAST_CYCLES = 60;
-    localparam int ARM_CYCLES      = 128;
+    localparam int FE_RESET_CYCLES  = 30;
+    localparam int CSA_RESET_CYCLES = 45;
+    localparam int BLR_FAST_CYCLES  = 70;
+    localparam int ARM_CYCLES       = 128;
+
+    // Counting opens this many cycles after armed rises. A pulse whose charge
+    // arrived before arming can cross the lower threshold up to about 0.6 us
+    // later at the slow corner, so the flags stay clear until then.
+    localparam int BLANK_CYCLES = 8;
+    localparam int OPEN_CYCLES  = ARM_CYCLES + BLANK_CYCLES;
 
     // wake timer
-    logic                          wake_clear;
-    logic [$clog2(ARM_CYCLES)-1:0] timer;
+    logic                           wake_clear;
+    logic                           window_open;
+    logic [$clog2(OPEN_CYCLES)-1:0] timer;
 
     assign wake_clear = pd | ~rst_n;
 
     always_ff @(posedge clk or posedge wake_clear)
         if (wake_clear) begin
-            timer    <= '0;
-            fe_reset <= 1'b1;
-            blr_fast <= 1'b1;
-            blr_up   <= 1'b0;
-            armed    <= 1'b0;
-        end else if (!armed) begin
-            timer    <= timer + 1'b1;
-            fe_reset <= timer < FE_RESET_CYCLES - 1;
-            blr_fast <= timer < BLR_FAST_CYCLES - 1;
-            blr_up   <= timer >= BLR_FAST_CYCLES - 1 && timer < ARM_CYCLES - 1;
-            armed    <= timer == ARM_CYCLES - 1;
+            timer       <= '0;
+            fe_reset    <= 1'b1;
+            csa_reset   <= 1'b1;
+            blr_fast    <= 1'b1;
+            armed       <= 1'b0;
+            window_open <= 1'b0;
+        end else if (!window_open) begin
+            timer       <= timer + 1'b1;
+            fe_reset    <= timer < FE_RESET_CYCLES - 1;
+            csa_reset   <= timer < CSA_RESET_CYCLES - 1;
+            blr_fast    <= timer < BLR_FAST_CYCLES - 1;
+            armed       <= timer >= ARM_CYCLES - 1;
+            window_open <= timer == OPEN_CYCLES - 1;
         end
 
     // pd_analog cannot rise before armed has fallen, so the disarm comes first
@@ -47,19 +57,20 @@ module pixel_logic (
 
     // window flags
     // Each flag is the difference of two flops. The set flop moves on a rising
-    // edge while armed, and the clear flop follows it on the falling hit_l that
-    // samples the flag, so both flags clear on the same edge as the count.
+    // edge while the window is open, and the clear flop follows it on the
+    // falling hit_l that samples the flag, so both flags clear on the same edge
+    // as the count.
     logic started_set, started_clear, started;
     logic veto_set, veto_clear, veto;
     logic qualified;
 
     always_ff @(posedge hit_l or negedge rst_n)
-        if (!rst_n)     started_set <= 1'b0;
-        else if (armed) started_set <= ~started_clear;
+        if (!rst_n)           started_set <= 1'b0;
+        else if (window_open) started_set <= ~started_clear;
 
     always_ff @(posedge hit_h or negedge rst_n)
-        if (!rst_n)     veto_set <= 1'b0;
-        else if (armed) veto_set <= ~veto_clear;
+        if (!rst_n)           veto_set <= 1'b0;
+        else if (window_open) veto_set <= ~veto_clear;
 
     always_ff @(negedge hit_l or negedge rst_n)
         if (!rst_n) begin
@@ -72,15 +83,15 @@ module pixel_logic (
 
     assign started   = started_set ^ started_clear;
     assign veto      = veto_set ^ veto_clear;
-    assign qualified = started & ~veto & armed;
+    assign qualified = started & ~veto & window_open;
 
     // count strobe
     // The request toggles on a counted fall of hit_l, and the acknowledge
-    // follows it on the next rise of hit_l or on disarm. Only one of the two
-    // moves at a time, so the strobe between them has clean edges.
+    // follows it on the next rise of hit_l or when the window closes. Only one
+    // of the two moves at a time, so the strobe between them has clean edges.
     logic count_request, count_acknowledge, acknowledge_clock, strobe;
 
-    assign acknowledge_clock = hit_l | ~armed;
+    assign acknowledge_clock = hit_l | ~window_open;
 
     always_ff @(negedge hit_l or negedge rst_n)
         if (!rst_n) count_request <= 1'b0;

@@ -8,8 +8,8 @@ vddd vddd 0 {vdd}
 vss vss 0 0
 
 * stimulus through 1 kohm with 1 ns edges
-* wake clock from 0.5 us (armed at 13.3 us), read clock from 19.2 us
-vclk_wake clk_source clk_mid pulse(0 {vdd} 0.599u 1n 1n 49n 100n 135)
+* wake clock from 0.5 us (armed at 13.3 us, blank over at 14.1 us), read clock from 19.2 us
+vclk_wake clk_source clk_mid pulse(0 {vdd} 0.599u 1n 1n 49n 100n 140)
 vclk_read clk_mid 0 pulse(0 {vdd} 19.199u 1n 1n 49n 100n 16)
 rclk clk_source clk 1k
 
@@ -26,12 +26,14 @@ rread read_source read 1k
 vsin sin_source 0 0
 rsin sin_source sin 1k
 
-* a pulse across the arming edge, three in the window, one above it, one more in it
+* a pulse across the arming edge, one from the blank to after it, then four in the window
+* and one above it
 vhit_l hit_l_source 0 pwl(0 0
 + 13.0u 0 13.001u {vdd} 13.5u {vdd} 13.501u 0
-+ 14.0u 0 14.001u {vdd} 14.3u {vdd} 14.301u 0
-+ 15.0u 0 15.001u {vdd} 15.3u {vdd} 15.301u 0
-+ 16.0u 0 16.001u {vdd} 16.3u {vdd} 16.301u 0
++ 13.8u 0 13.801u {vdd} 14.3u {vdd} 14.301u 0
++ 14.6u 0 14.601u {vdd} 14.9u {vdd} 14.901u 0
++ 15.5u 0 15.501u {vdd} 15.8u {vdd} 15.801u 0
++ 16.3u 0 16.301u {vdd} 16.6u {vdd} 16.601u 0
 + 17.0u 0 17.001u {vdd} 17.5u {vdd} 17.501u 0
 + 18.0u 0 18.001u {vdd} 18.3u {vdd} 18.301u 0)
 rhit_l hit_l_source hit_l 1k
@@ -40,7 +42,7 @@ vhit_h hit_h_source 0 pwl(0 0 17.05u 0 17.051u {vdd} 17.4u {vdd} 17.401u 0)
 rhit_h hit_h_source hit_h 1k
 
 xdut vddd vss clk rst_n pd read sin hit_l hit_h
-+ pd_analog fe_reset blr_fast blr_up sout armed
++ pd_analog fe_reset blr_fast csa_reset sout armed
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 pixel_logic
 
 * sout drives the next pixel's sin
@@ -48,26 +50,37 @@ xload sout_load sout vddd vss sg13g2_buf_1
 
 .control
 set num_threads=1
-save clk pd read sout armed fe_reset blr_fast blr_up pd_analog
+save clk pd read sout armed fe_reset csa_reset blr_fast pd_analog
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11
 tran 5n 21u 0 50n
 
 * power-down state, in reset and after it
 meas tran fe_reset_start find v(fe_reset) at=0.15u
+meas tran csa_reset_start find v(csa_reset) at=0.15u
+meas tran blr_fast_start find v(blr_fast) at=0.15u
 meas tran pd_analog_start find v(pd_analog) at=0.15u
 meas tran armed_start find v(armed) at=0.15u
 meas tran fe_reset_released find v(fe_reset) at=0.45u
-let start_state = (fe_reset_start gt 0.6) + (pd_analog_start gt 0.6) + (armed_start lt 0.6) + (fe_reset_released gt 0.6)
+meas tran csa_reset_released find v(csa_reset) at=0.45u
+let start_state = (fe_reset_start gt 0.6) + (csa_reset_start gt 0.6) + (blr_fast_start gt 0.6)
++ + (pd_analog_start gt 0.6) + (armed_start lt 0.6)
++ + (fe_reset_released gt 0.6) + (csa_reset_released gt 0.6)
 
 * wake timing from the fall of pd at 0.5 us
 meas tran fe_reset_fall when v(fe_reset)=0.6 fall=1
+meas tran csa_reset_fall when v(csa_reset)=0.6 fall=1
 meas tran blr_fast_fall when v(blr_fast)=0.6 fall=1
 meas tran armed_rise when v(armed)=0.6 rise=1
 meas tran pd_analog_rise when v(pd_analog)=0.6 rise=1 from=1u
 let wake_fe_reset_us = (fe_reset_fall - 0.5e-6) * 1e6
+let wake_csa_reset_us = (csa_reset_fall - 0.5e-6) * 1e6
 let wake_blr_fast_us = (blr_fast_fall - 0.5e-6) * 1e6
 let wake_armed_us = (armed_rise - 0.5e-6) * 1e6
 let disarm_ns = (pd_analog_rise - 19e-6) * 1e9
+
+* each wake edge within 10 ns of its clk edge
+let wake_misses = (abs(wake_fe_reset_us - 3.0) gt 0.01) + (abs(wake_csa_reset_us - 4.5) gt 0.01)
++ + (abs(wake_blr_fast_us - 7.0) gt 0.01) + (abs(wake_armed_us - 12.8) gt 0.01)
 
 * counter bits before power-down and after the read
 let count = 0
@@ -93,6 +106,7 @@ end
 
 echo start_state = $&start_state
 echo wake_fe_reset_us = $&wake_fe_reset_us
+echo wake_csa_reset_us = $&wake_csa_reset_us
 echo wake_blr_fast_us = $&wake_blr_fast_us
 echo wake_armed_us = $&wake_armed_us
 echo disarm_ns = $&disarm_ns
@@ -100,8 +114,12 @@ echo count = $&count
 echo read = $&read
 echo left = $&left
 
-if start_state ne 4
+if start_state ne 7
   echo error: outputs wrong in power-down
+  quit 1
+end
+if wake_misses ne 0
+  echo error: $&wake_misses wake edges off their clk edges
   quit 1
 end
 if count ne 4

@@ -4,15 +4,17 @@ module tb_arming;
 
     localparam realtime PERIOD = 100;
     localparam realtime ARM_TIME = 12800;
+    localparam realtime OPEN_TIME = 13600;
+    localparam int WAKE_CYCLES = 140;
 
     logic        clk = 0, rst_n = 1, pd = 0, read = 0, sin = 0;
     logic        hit_l = 0, hit_h = 0;
-    logic        pd_analog, fe_reset, blr_fast, blr_up, armed, sout;
+    logic        pd_analog, fe_reset, csa_reset, blr_fast, armed, sout;
     logic [11:0] count;
 
     pixel_logic dut (
         .clk, .rst_n, .pd, .read, .sin, .hit_l, .hit_h,
-        .pd_analog, .fe_reset, .blr_fast, .blr_up, .armed, .sout, .count
+        .pd_analog, .fe_reset, .csa_reset, .blr_fast, .armed, .sout, .count
     );
 
     int checks = 0, failures = 0;
@@ -24,6 +26,11 @@ module tb_arming;
             if (failures <= 20) $display("%0t: %s", $realtime, what);
         end
     endtask
+
+    // every change of the counter, to catch a double strobe
+    int count_changes = 0;
+
+    always @(count) count_changes++;
 
     // rising edges at PERIOD, 2 PERIOD, ... after the call
     task automatic run_clock(input int cycles);
@@ -60,7 +67,7 @@ module tb_arming;
         realtime released;
 
         power_down_and_clear();
-        check(fe_reset && blr_fast && !blr_up && !armed && pd_analog,
+        check(fe_reset && csa_reset && blr_fast && !armed && pd_analog,
               "outputs in power-down");
         pd = 0;
         released = $realtime;
@@ -70,31 +77,35 @@ module tb_arming;
                 run_clock(340);
             end
             begin
-                #1 check(!pd_analog && fe_reset && blr_fast && !blr_up && !armed,
+                #1 check(!pd_analog && fe_reset && csa_reset && blr_fast && !armed,
                          "outputs after release");
                 wait_until(released + 2999);
                 check(fe_reset, "fe_reset before 3.0 us");
                 wait_until(released + 3001);
-                check(!fe_reset && blr_fast, "fe_reset after 3.0 us");
-                wait_until(released + 5999);
-                check(blr_fast && !blr_up, "blr_fast before 6.0 us");
-                wait_until(released + 6001);
-                check(!blr_fast && blr_up, "blr_up after 6.0 us");
+                check(!fe_reset && csa_reset, "fe_reset after 3.0 us");
+                wait_until(released + 4499);
+                check(csa_reset, "csa_reset before 4.5 us");
+                wait_until(released + 4501);
+                check(!csa_reset && blr_fast, "csa_reset after 4.5 us");
+                wait_until(released + 6999);
+                check(blr_fast, "blr_fast before 7.0 us");
+                wait_until(released + 7001);
+                check(!blr_fast && !armed, "blr_fast after 7.0 us");
                 wait_until(released + 12799);
-                check(blr_up && !armed, "blr_up before 12.8 us");
+                check(!armed, "armed before 12.8 us");
                 wait_until(released + 12801);
-                check(!blr_up && armed && !fe_reset && !blr_fast, "armed after 12.8 us");
+                check(armed && !fe_reset && !csa_reset && !blr_fast, "armed after 12.8 us");
                 wait_until(released + 33000);
-                check(armed && !blr_up && !fe_reset && !blr_fast && !pd_analog,
-                      "timer holds once armed");
+                check(armed && !fe_reset && !csa_reset && !blr_fast && !pd_analog,
+                      "timer holds once the window opens");
             end
         join
         pd = 1;
-        #1 check(!armed && pd_analog && fe_reset && blr_fast && !blr_up,
+        #1 check(!armed && pd_analog && fe_reset && csa_reset && blr_fast,
                  "pd disarms and restores power-down outputs");
     endtask
 
-    // a hit_l pulse placed against the arming edge, then a good pulse
+    // a hit_l pulse placed against arming and the end of the blank, then a good pulse
     task automatic arming_case(input int width, input int offset);
         int expected;
 
@@ -103,7 +114,7 @@ module tb_arming;
         fork
             begin
                 start_clock_low();
-                run_clock(135);
+                run_clock(WAKE_CYCLES);
             end
             begin
                 #(ARM_TIME + offset);
@@ -111,7 +122,7 @@ module tb_arming;
             end
         join
         #500;
-        expected = offset > 0;
+        expected = ARM_TIME + offset > OPEN_TIME;
         check(count == expected,
               $sformatf("width %0d ns at %0d ns from arming: count %0d, expected %0d",
                         width, offset, count, expected));
@@ -121,14 +132,117 @@ module tb_arming;
                              width, offset, count));
     endtask
 
-    // hit_h edges before arming, then a good pulse after it
+    // hit_l rising 1 ns either side of the edge that ends the blank
+    task automatic blank_end_case(input realtime offset);
+        int expected;
+
+        power_down_and_clear();
+        pd = 0;
+        fork
+            begin
+                start_clock_low();
+                run_clock(WAKE_CYCLES);
+            end
+            begin
+                #(OPEN_TIME + offset);
+                pulse(300);
+            end
+        join
+        #500;
+        expected = offset > 0;
+        check(count == expected,
+              $sformatf("hit_l %.1f ns from the end of the blank: count %0d, expected %0d",
+                        offset, count, expected));
+        #1000 pulse(300);
+        #200 check(count == expected + 1,
+                   $sformatf("good pulse after hit_l %.1f ns from the end of the blank: count %0d",
+                             offset, count));
+    endtask
+
+    // hit_l rising in the same time step as the edge that ends the blank
+    // Either count is accepted. The started flop samples the window flag as
+    // silicon samples an asynchronous edge against clk, and since the blank
+    // outlasts the latest crossing of a pulse from before arming, this pulse
+    // came after arming and missing it only loses one photon. It must count
+    // at most once and leave the next pulse to count normally.
+    task automatic blank_edge_case(input int variant);
+        string names [3] = '{"blocking", "delta", "nonblocking"};
+        int changes;
+
+        power_down_and_clear();
+        pd = 0;
+        changes = count_changes;
+        fork
+            begin
+                start_clock_low();
+                run_clock(WAKE_CYCLES);
+            end
+            begin
+                #(OPEN_TIME);
+                case (variant)
+                    0: hit_l = 1;
+                    1: #0 hit_l = 1;
+                    default: hit_l <= 1;
+                endcase
+                #300 hit_l = 0;
+            end
+        join
+        #500;
+        changes = count_changes - changes;
+        check(!$isunknown(count) && (count == 0 || count == 1) && changes == count,
+              $sformatf("hit_l on the edge that ends the blank (%s): count %0d after %0d changes",
+                        names[variant], count, changes));
+        $display("hit_l on the edge that ends the blank (%s): count %0d", names[variant], count);
+        changes = count_changes;
+        #1000 pulse(300);
+        #200 check(count_changes - changes == 1,
+                   $sformatf("good pulse after hit_l on the blank edge (%s): %0d changes",
+                             names[variant], count_changes - changes));
+    endtask
+
+    // a pulse that rises during the blank and falls after it
+    task automatic straddle_blank_case(input realtime rise, input realtime fall);
+        power_down_and_clear();
+        pd = 0;
+        fork
+            begin
+                start_clock_low();
+                run_clock(WAKE_CYCLES);
+            end
+            begin
+                #(ARM_TIME + rise) hit_l = 1;
+                #(fall - rise) hit_l = 0;
+            end
+        join
+        #500 check(count == 0, $sformatf("pulse from %.0f to %.0f ns after arming: count %0d",
+                                         rise, fall, count));
+        #1000 pulse(300);
+        #200 check(count == 1, $sformatf("good pulse after one across the blank: count %0d",
+                                         count));
+    endtask
+
+    // clk stopped before the blank ends, then one more edge
+    task automatic stopped_clock_case;
+        power_down_and_clear();
+        pd = 0;
+        start_clock_low();
+        run_clock(135);
+        #5000 pulse(300);
+        #200 check(armed && count == 0,
+                   $sformatf("clk stopped one edge before the blank ends: count %0d", count));
+        run_clock(1);
+        #500 pulse(300);
+        #200 check(count == 1, $sformatf("after the last edge of the blank: count %0d", count));
+    endtask
+
+    // hit_h edges before the window opens, then a good pulse after it
     task automatic veto_case(input realtime rise, input realtime fall, input string what);
         power_down_and_clear();
         pd = 0;
         fork
             begin
                 start_clock_low();
-                run_clock(135);
+                run_clock(WAKE_CYCLES);
             end
             begin
                 #(ARM_TIME + rise) hit_h = 1;
@@ -139,12 +253,33 @@ module tb_arming;
         #200 check(count == 1, $sformatf("%s: count %0d, expected 1", what, count));
     endtask
 
+    // a whole pulse above the window inside the blank
+    task automatic blank_above_case;
+        power_down_and_clear();
+        pd = 0;
+        fork
+            begin
+                start_clock_low();
+                run_clock(WAKE_CYCLES);
+            end
+            begin
+                #(ARM_TIME + 200) hit_l = 1;
+                #40 hit_h = 1;
+                #340 hit_h = 0;
+                #120 hit_l = 0;
+            end
+        join
+        #500 check(count == 0, $sformatf("pulse above the window in the blank: count %0d", count));
+        pulse(300);
+        #200 check(count == 1, $sformatf("good pulse after the blank: count %0d", count));
+    endtask
+
     // window logic once armed
     task automatic window_cases;
         power_down_and_clear();
         pd = 0;
         start_clock_low();
-        run_clock(135);
+        run_clock(WAKE_CYCLES);
 
         #500 pulse(300);
         #200 check(count == 1, "in-window pulse");
@@ -175,7 +310,7 @@ module tb_arming;
         fork
             begin
                 start_clock_low();
-                run_clock(135);
+                run_clock(WAKE_CYCLES);
             end
             begin
                 #(ARM_TIME - 100) hit_l = 1;
@@ -195,12 +330,25 @@ module tb_arming;
         wake_timing();
 
         for (int width = 100; width <= 800; width += 100)
-            for (int offset = -width - 45; offset <= 95; offset += 10)
+            for (int offset = -width - 45; offset <= 895; offset += 10)
                 arming_case(width, offset);
+
+        blank_end_case(-1);
+        blank_end_case(1);
+        for (int variant = 0; variant < 3; variant++)
+            blank_edge_case(variant);
+        straddle_blank_case(400, 1200);
+        straddle_blank_case(799, 801);
+        straddle_blank_case(1, 1500);
+        stopped_clock_case();
 
         veto_case(-500, -480, "hit_h glitch 0.5 us before arming");
         veto_case(-5, -3, "hit_h glitch 5 ns before arming");
         veto_case(-15, 25, "hit_h high across arming");
+        veto_case(400, 420, "hit_h glitch in the blank");
+        veto_case(799, 801, "hit_h rising 1 ns before the blank ends");
+        veto_case(-100, 900, "hit_h high through the blank");
+        blank_above_case();
         window_cases();
         straddle_veto_case();
 

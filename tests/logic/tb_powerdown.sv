@@ -3,6 +3,7 @@
 module tb_powerdown;
 
     localparam realtime PERIOD = 100;
+    localparam int WAKE_CYCLES = 140;
 
     // 4,400 e pulse: hit_l rise, hit_h rise, hit_h fall, hit_l fall
     realtime edges [4] = '{0, 45, 380, 520};
@@ -11,7 +12,7 @@ module tb_powerdown;
     logic        clk = 0, rst_n = 1, pd = 0, read = 0, sin = 0;
     logic        hit_l_shaped = 0, hit_h_shaped = 0;
     logic        hit_l, hit_h;
-    logic        pd_analog, fe_reset, blr_fast, blr_up, armed, sout;
+    logic        pd_analog, fe_reset, csa_reset, blr_fast, armed, sout;
     logic [11:0] count;
 
     // comparators held low by pd_analog after their own delay
@@ -27,7 +28,7 @@ module tb_powerdown;
 
     pixel_logic dut (
         .clk, .rst_n, .pd, .read, .sin, .hit_l, .hit_h,
-        .pd_analog, .fe_reset, .blr_fast, .blr_up, .armed, .sout, .count
+        .pd_analog, .fe_reset, .csa_reset, .blr_fast, .armed, .sout, .count
     );
 
     int checks = 0, failures = 0;
@@ -47,7 +48,7 @@ module tb_powerdown;
         end
     endtask
 
-    // wake, arm, and count one in-window pulse
+    // wake, arm, end the blank and count one in-window pulse
     task automatic arm_with_one_count;
         pd = 1;
         hit_l_shaped = 0;
@@ -56,7 +57,7 @@ module tb_powerdown;
         #20 rst_n = 1;
         #200 pd = 0;
         #(PERIOD / 2);
-        run_clock(135);
+        run_clock(WAKE_CYCLES);
         #500 hit_l_shaped = 1;
         #300 hit_l_shaped = 0;
         #200 check(count == 1 && armed, $sformatf("in-window pulse before pd: count %0d", count));

@@ -3,6 +3,7 @@
 module tb_readout;
 
     localparam realtime PERIOD = 100;
+    localparam int WAKE_CYCLES = 140;
 
     logic        clk = 0, rst_n = 1, pd = 0, read = 0, chain_in = 0;
     logic        hit_near = 0, hit_far = 0;
@@ -13,13 +14,13 @@ module tb_readout;
     // the controller reads near, whose sin is the sout of far
     pixel_logic near (
         .clk, .rst_n, .pd, .read, .sin(link), .hit_l(hit_near), .hit_h(1'b0),
-        .pd_analog(), .fe_reset(), .blr_fast(), .blr_up(), .armed(armed_near),
+        .pd_analog(), .fe_reset(), .csa_reset(), .blr_fast(), .armed(armed_near),
         .sout, .count(count_near)
     );
 
     pixel_logic far (
         .clk, .rst_n, .pd, .read, .sin(chain_in), .hit_l(hit_far), .hit_h(1'b0),
-        .pd_analog(), .fe_reset(), .blr_fast(), .blr_up(), .armed(armed_far),
+        .pd_analog(), .fe_reset(), .csa_reset(), .blr_fast(), .armed(armed_far),
         .sout(link), .count(count_far)
     );
 
@@ -59,7 +60,7 @@ module tb_readout;
 
     task automatic wake;
         pd = 0;
-        run_clock(135);
+        run_clock(WAKE_CYCLES);
         #200;
     endtask
 

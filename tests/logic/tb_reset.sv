@@ -3,15 +3,16 @@
 module tb_reset;
 
     localparam realtime PERIOD = 100;
+    localparam int WAKE_CYCLES = 140;
 
     // inputs start unknown, as at power-up
     logic        clk, rst_n, pd, read, sin, hit_l, hit_h;
-    logic        pd_analog, fe_reset, blr_fast, blr_up, armed, sout;
+    logic        pd_analog, fe_reset, csa_reset, blr_fast, armed, sout;
     logic [11:0] count;
 
     pixel_logic dut (
         .clk, .rst_n, .pd, .read, .sin, .hit_l, .hit_h,
-        .pd_analog, .fe_reset, .blr_fast, .blr_up, .armed, .sout, .count
+        .pd_analog, .fe_reset, .csa_reset, .blr_fast, .armed, .sout, .count
     );
 
     int checks = 0, failures = 0, unknowns = 0;
@@ -28,7 +29,7 @@ module tb_reset;
         logic [17:0] outputs;
         int unknown_bits;
 
-        outputs = {count, armed, sout, blr_up, blr_fast, fe_reset, pd_analog};
+        outputs = {count, armed, sout, csa_reset, blr_fast, fe_reset, pd_analog};
         unknown_bits = 0;
         foreach (outputs[i])
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
@@ -52,9 +53,9 @@ module tb_reset;
 
     task automatic check_cleared(input string what);
         check_known(what);
-        check(count == 0 && !sout && !armed && fe_reset && blr_fast && !blr_up,
-              $sformatf("%s: count %h armed %b fe_reset %b blr_fast %b blr_up %b",
-                        what, count, armed, fe_reset, blr_fast, blr_up));
+        check(count == 0 && !sout && !armed && fe_reset && csa_reset && blr_fast,
+              $sformatf("%s: count %h armed %b fe_reset %b csa_reset %b blr_fast %b",
+                        what, count, armed, fe_reset, csa_reset, blr_fast));
         check(pd_analog == pd, $sformatf("%s: pd_analog %b with pd %b", what, pd_analog, pd));
     endtask
 
@@ -82,7 +83,7 @@ module tb_reset;
         rst_n = 1;
 
         // count, then reset in the middle of a pulse
-        #(PERIOD / 2) run_clock(135);
+        #(PERIOD / 2) run_clock(WAKE_CYCLES);
         repeat (5) pulse();
         check(count == 5 && armed, $sformatf("five pulses: count %0d", count));
         hit_l = 1;
@@ -94,7 +95,7 @@ module tb_reset;
         // the pulse outlasts the new wake and must not count
         #(PERIOD / 2);
         fork
-            run_clock(135);
+            run_clock(WAKE_CYCLES);
             begin
                 #(released + 12800 - 1 - $realtime) check(!armed, "timer restarted from zero: not yet armed");
                 #2 check(armed, "timer restarted from zero: armed at 12.8 us");
@@ -121,14 +122,18 @@ module tb_reset;
         // reset in the middle of the wake
         pd = 0;
         #(PERIOD / 2) run_clock(70);
-        check(!fe_reset && blr_up && !armed, "wake half done");
+        check(!fe_reset && !csa_reset && !blr_fast && !armed, "wake half done");
         rst_n = 0;
         #20 check_cleared("reset during the wake");
         rst_n = 1;
         run_clock(127);
-        check(!armed && blr_up, "127 cycles after a reset in the wake");
+        check(!armed && !blr_fast, "127 cycles after a reset in the wake");
         run_clock(1);
-        check(armed && !blr_up, "128 cycles after a reset in the wake");
+        check(armed, "128 cycles after a reset in the wake");
+        run_clock(7);
+        pulse();
+        check(count == 0, $sformatf("pulse before the blank ends: count %0d", count));
+        run_clock(1);
         pulse();
         check(count == 1, $sformatf("pulse after a reset in the wake: count %0d", count));
         check_known("end of test");
