@@ -39,6 +39,6 @@ aread [sout_d armed_d
 xout_pd_analog pd_analog pd_analog_a vddd vss sg13g2_buf_1
 xout_fe_reset  fe_reset  fe_reset_a  vddd vss sg13g2_buf_1
 xout_blr_fast  blr_fast  blr_fast_a  vddd vss sg13g2_buf_1
-xout_csa_reset    csa_reset    csa_reset_a    vddd vss sg13g2_buf_1
+xout_csa_reset csa_reset csa_reset_a vddd vss sg13g2_buf_1
 
 .ends pixel_logic
