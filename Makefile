@@ -7,9 +7,10 @@ CORNERS := tt ss ff
 
 .PHONY: all gmid sizing deps test sim count long signoff clean
 
-all: gmid logic
+all: gmid logic layout
 
 include rtl/logic.mk
+include layout/layout.mk
 
 gmid: $(CORNERS:%=build/gmid/nmos_%.csv)
 

@@ -16,9 +16,13 @@ xm11 pdb pd vdda vdda sg13_lv_pmos w=0.15u l=1u $ inverter
 xm12 pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u $ inverter
 
 * feedback
-xcf in out cap_cmim w=1.77u l=1.77u $ cf 5 ff
+* cf 5.4 ff: 2.5 units of cinj, two in parallel and a series pair
+xcf1 in out cap_cmim w=1.15u l=1.15u
+xcf2 in out cap_cmim w=1.15u l=1.15u
+xcf3 in cfm cap_cmim w=1.15u l=1.15u
+xcf4 cfm out cap_cmim w=1.15u l=1.15u
 xmrf out vrf in vdda sg13_lv_pmos w=0.3u l=4u ng=1 $ rf, 28 mohm at zero vds from the replica gate; source on the input, so a pulse saturates it
-xcinj inj in cap_cmim w=1.14u l=1.14u $ cinj 2.1 ff, the smallest mim
+xcinj in inj cap_cmim w=1.15u l=1.15u $ cinj 2.2 ff, one unit, top plate on the input like cf; 1.14 um is under the 1.3 um2 that a mim needs
 
 * reset across cf
 xm7 rstb reset vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ inverter
