@@ -1,14 +1,14 @@
-.subckt pixel_analog vdda vss in inj vbl vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3 pd fe_reset blr_fast csa_reset hit_l hit_h
+.subckt pixel_analog vdda vss in inj vbl vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3 pd fe_reset preset csa_reset hit_l hit_h
 + gate csa_x csa_xg sum sumg sh_y sh_yg shaped blr_in
-* wake order: fe_reset releases the shaper from its preset while the charge amplifier is still
-* held in reset, so that the shaper's release cannot disturb it; csa_reset then releases the
-* charge amplifier, whose small dc step the restorer clears in its fast mode before blr_fast falls
+* wake order: fe_reset ends the rf gate precharge, csa_reset then releases the charge amplifier
+* while the shaper still follows its input with ch and vint held, so that the amplifier's small
+* dc step never reaches the shaper, and preset releases the shaper and the restorer last
 xbias vdda vss pd fe_reset vbn vbnc vbp vbn_dac vrf bias
 * each loop closes through a pair of ports (gate and in, csa_x and csa_xg, sumg and sum,
 * sh_yg and sh_y, blr_in and shaped) that the benches join, or break to measure the loop gain
 xcsa vdda vss pd csa_reset vbn vbnc vrf in gate inj csa_out csa_x csa_xg csa
 xshaper vdda vss vbp csa_out sum sumg top out out shaped sh_y sh_yg shaper
-xblr vdda vss pd vbn_dac blr_fast hit_l blr_in vbl sum top out blr
+xblr vdda vss pd vbn_dac preset hit_l blr_in vbl sum top out blr
 xcompl vdda vss pd vbn vbp shaped vthl finl fthl hit_l comparator
 xcomph vdda vss pd vbn vbp shaped vthh finh fthh hit_h comparator
 xtriml vdda vss vbn_dac tl0 tl1 tl2 tl3 finl fthl trim_dac
@@ -38,7 +38,7 @@ xw20 vbn_dac vss cparasitic c=15f
 xw21 vrf vss cparasitic c=3f
 xw22 pd vss cparasitic c=10f
 xw23 fe_reset vss cparasitic c=8f
-xw24 blr_fast vss cparasitic c=6f
+xw24 preset vss cparasitic c=6f
 xw33 csa_reset vss cparasitic c=6f
 xw25 tl0 vss cparasitic c=3f
 xw26 tl1 vss cparasitic c=3f

@@ -7,7 +7,7 @@
 .include $ROOT/benches/ramp.inc
 
 xlogic vddd vss clk rst_n pd read sin hit_l hit_h
-+ pd_analog fe_reset blr_fast csa_reset sout armed
++ pd_analog fe_reset preset csa_reset sout armed
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 pixel_logic
 
 vrst rst_src 0 pwl(0 0 2u 0 2.001u {vdd})

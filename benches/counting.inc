@@ -1,5 +1,5 @@
 * counting mode held by static logic levels through kit buffers;
-* fe_reset, csa_reset and blr_fast come from release.inc (transients) or steady.inc (dc, ac and noise)
+* fe_reset, csa_reset and preset come from release.inc (transients) or steady.inc (dc, ac and noise)
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vlow logic_low 0 0
 xbpd pd_analog logic_low vddd vss sg13g2_buf_1

@@ -12,7 +12,7 @@ LOOPS = {
     "shaper_pm_deg": ("0", "sumg"),
     "shaper_boost_pm_deg": ("0", "sh_yg"),
     "blr_slow_pm_deg": ("0", "blr_in"),
-    "blr_fast_pm_deg": ("1", "blr_in"),
+    "preset_pm_deg": ("1", "blr_in"),
 }
 
 
@@ -44,7 +44,7 @@ def main():
         margins[name] = pm
         print(f"{name} = {pm:.2f}")
         print(f"{name.replace('pm_deg', 'unity_khz')} = {crossing / 1e3:.3f}")
-    worst = min(margins["blr_slow_pm_deg"], margins["blr_fast_pm_deg"])
+    worst = min(margins["blr_slow_pm_deg"], margins["preset_pm_deg"])
     print(f"blr_pm_deg = {worst:.2f}")
 
 

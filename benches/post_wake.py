@@ -20,7 +20,7 @@ def falling_edge(t, v, start, level):
 
 
 def main():
-    names = ["v(shaped)", "v(vbl)", "v(fe_reset)", "v(blr_fast)", "v(xpixel.vrf)"]
+    names = ["v(shaped)", "v(vbl)", "v(fe_reset)", "v(preset)", "v(xpixel.vrf)"]
     columns = table.read(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "wake.txt", needed=names)
     t = columns["time"]
     shaped, vbl = columns["v(shaped)"], columns["v(vbl)"]
@@ -33,9 +33,9 @@ def main():
         print(f"shaped_vbl_{delay * 1e6:.0f}us_mv = {difference * 1e3:.3f}")
     print(f"final_vbl_mv = {(final - table.at(t, vbl, end)) * 1e3:.3f}")
     fe_fall = falling_edge(t, columns["v(fe_reset)"], RELEASE, HALF)
-    fast_fall = falling_edge(t, columns["v(blr_fast)"], RELEASE, HALF)
+    fast_fall = falling_edge(t, columns["v(preset)"], RELEASE, HALF)
     print(f"fe_reset_us = {(fe_fall - RELEASE) * 1e6:.3f}")
-    print(f"blr_fast_us = {(fast_fall - RELEASE) * 1e6:.3f}")
+    print(f"preset_us = {(fast_fall - RELEASE) * 1e6:.3f}")
     vrf = columns["v(xpixel.vrf)"]
     vrf_final = table.mean(t, vrf, end - 10e-6, end)
     print(f"vrf_error_pct = {100 * abs(table.at(t, vrf, fe_fall) - vrf_final) / vrf_final:.3f}")

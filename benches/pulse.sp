@@ -24,7 +24,7 @@ i4400 vss in pulse(0 {4400*q_e/10n} 24u 0.1n 0.1n 9.9n 1)
 * calibration: the 178 mv step on inj at 28 us, then at 32 us a current pulse of the charge that
 * the step puts through a copy of cinj at this corner (the copy and its integrator are instruments)
 vqs qstep 0 pwl(0 0 1u 0 1.002u {inj_step})
-xcq qstep qcap cap_cmim w=1.14u l=1.14u
+xcq qcap qstep cap_cmim w=1.15u l=1.15u
 vqm qcap 0 0
 bqi 0 qint i = i(vqm)
 cqi qint 0 1

@@ -6,7 +6,7 @@ stability: loop gains by double injection at each loop's pair of ports
 
 * every loop is closed through a probe pair: vprobe from load to driver, iprobe into the load
 xpixel vdda vss in inj vbl vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3
-+ pd_analog fe_reset blr_fast csa_reset hit_l hit_h
++ pd_analog fe_reset preset csa_reset hit_l hit_h
 + gate csa_x csa_xg sum sumg sh_y sh_yg shaped blr_in pixel_analog
 vp_gate gate in dc 0 ac 0
 ip_gate 0 gate dc 0 ac 0

@@ -3,7 +3,7 @@ startup: reference current after a supply ramp and after power-down release, in 
 .include $ROOT/analog/pixel_analog.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* ramp copy: supply from 0 to vdd in 1 us, pd low, fe_reset and blr_fast from a logic
+* ramp copy: supply from 0 to vdd in 1 us, pd low, fe_reset and preset from a logic
 * whose supply ramps with it (high while the chain wakes)
 vramp vddr 0 pwl(0 0 1u {vdd})
 vfr fr_src 0 pwl(0 0 1u {vdd} 4u {vdd} 4.001u 0)
@@ -24,7 +24,7 @@ vthhr vthhr 0 {vthh_v}
 xlr1 hlrl hlr vddr 0 sg13g2_buf_1
 xlr2 hhrl hhr vddr 0 sg13g2_buf_1
 
-* wake copy: supply ramped in 1 us, in power-down until 20 us, fe_reset to 23 us, blr_fast to 26 us
+* wake copy: supply ramped in 1 us, in power-down until 20 us, fe_reset to 23 us, preset to 26 us
 vdda vdda 0 pwl(0 0 1u {vdd})
 vpw pw_src 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
 vfw fw_src 0 pwl(0 {vdd} 23u {vdd} 23.001u 0)

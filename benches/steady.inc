@@ -2,12 +2,10 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* counting mode for dc, ac and noise analyses; fast_select at 1 puts the restorer in its fast mode
+* counting mode for dc, ac and noise analyses
 xbfe fe_reset logic_low vddd vss sg13g2_buf_1
 xbcr csa_reset logic_low vddd vss sg13g2_buf_1
-bfin blr_fast_in 0 v = {vdd} * v(fast_select)
-vfast fast_select 0 0
-xbbf blr_fast blr_fast_in vddd vss sg13g2_buf_1
+xbps preset logic_low vddd vss sg13g2_buf_1
 
 * the summing node's dc is set by a restorer of a few pA, so a cold operating point can land
 * in a state the circuit never reaches from its wake sequence. This bench-side servo (ideal,

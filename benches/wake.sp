@@ -5,7 +5,7 @@ wake: power-down release with the wake sequence from the logic, no pulse
 .include $ROOT/benches/ramp.inc
 
 xlogic vddd vss clk rst_n pd read sin hit_l hit_h
-+ pd_analog fe_reset blr_fast csa_reset sout armed
++ pd_analog fe_reset preset csa_reset sout armed
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 pixel_logic
 
 vthl vthl_src 0 {vthl_v}
@@ -28,8 +28,8 @@ rsin sin_src sin 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save shaped vbl fe_reset blr_fast xpixel.vrf
+save shaped vbl fe_reset preset xpixel.vrf
 tran 10n 290u 0 500n
-wrdata wake.txt v(shaped) v(vbl) v(fe_reset) v(blr_fast) v(xpixel.vrf)
+wrdata wake.txt v(shaped) v(vbl) v(fe_reset) v(preset) v(xpixel.vrf)
 .endc
 .end

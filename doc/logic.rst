@@ -25,7 +25,7 @@ hit_h      in        upper comparator, high while the pulse is above the upper t
 pd_analog  out       powers the analog chain down, equal to pd and not armed
 fe_reset   out       high for the Rf gate precharge and the shaper's fast restore
 csa_reset  out       high to hold the CSA in reset
-blr_fast   out       high for the restorer's fast settling
+preset   out       high for the restorer's fast settling
 armed      out       high from cycle 128, and the window opens 8 cycles later
 sout       out       serial output, equal to count[11]
 count      out       the 12 counter bits, for benches
@@ -45,10 +45,10 @@ registered, so they change on a rising edge of clk and do not glitch.
 ========================== ======= ================================================
 Rising edge after pd falls Time    Event
 ========================== ======= ================================================
-pd high                            fe_reset, csa_reset and blr_fast high, armed low
+pd high                            fe_reset, csa_reset and preset high, armed low
 30                         3.0 us  fe_reset falls
 45                         4.5 us  csa_reset falls
-70                         7.0 us  blr_fast falls
+70                         7.0 us  preset falls
 128                        12.8 us armed rises and the blank starts
 136                        13.6 us the blank ends, the window opens and the timer
                                    stops
@@ -139,7 +139,7 @@ Co-simulation
 Vector     Bits, MSB first
 ========== ============================================================
 din[6:0]   hit_h, hit_l, sin, read, pd, rst_n, clk
-dout[17:0] count[11:0], armed, sout, csa_reset, blr_fast, fe_reset, pd_analog
+dout[17:0] count[11:0], armed, sout, csa_reset, preset, fe_reset, pd_analog
 ========== ============================================================
 
 The d_cosim element in ``benches/pixel_logic.inc`` lists vector elements in

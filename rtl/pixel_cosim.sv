@@ -18,7 +18,7 @@ module pixel_cosim (
         .hit_h     (din[6]),
         .pd_analog (dout[0]),
         .fe_reset  (dout[1]),
-        .blr_fast  (dout[2]),
+        .preset  (dout[2]),
         .csa_reset (dout[3]),
         .sout      (dout[4]),
         .armed     (dout[5]),

@@ -11,7 +11,7 @@ module pixel_logic (
     output logic        pd_analog,
     output logic        fe_reset,
     output logic        csa_reset,
-    output logic        blr_fast,
+    output logic        preset,
     output logic        armed,
     output logic        sout,
     output logic [11:0] count
@@ -19,7 +19,7 @@ module pixel_logic (
 
     localparam int FE_RESET_CYCLES  = 30;
     localparam int CSA_RESET_CYCLES = 45;
-    localparam int BLR_FAST_CYCLES  = 70;
+    localparam int PRESET_CYCLES    = 60;
     localparam int ARM_CYCLES       = 128;
 
     // Counting opens this many cycles after armed rises. A pulse whose charge
@@ -40,14 +40,14 @@ module pixel_logic (
             timer       <= '0;
             fe_reset    <= 1'b1;
             csa_reset   <= 1'b1;
-            blr_fast    <= 1'b1;
+            preset      <= 1'b1;
             armed       <= 1'b0;
             window_open <= 1'b0;
         end else if (!window_open) begin
             timer       <= timer + 1'b1;
             fe_reset    <= timer < FE_RESET_CYCLES - 1;
             csa_reset   <= timer < CSA_RESET_CYCLES - 1;
-            blr_fast    <= timer < BLR_FAST_CYCLES - 1;
+            preset      <= timer < PRESET_CYCLES - 1;
             armed       <= timer >= ARM_CYCLES - 1;
             window_open <= timer == OPEN_CYCLES - 1;
         end

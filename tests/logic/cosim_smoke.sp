@@ -42,7 +42,7 @@ vhit_h hit_h_source 0 pwl(0 0 17.05u 0 17.051u {vdd} 17.4u {vdd} 17.401u 0)
 rhit_h hit_h_source hit_h 1k
 
 xdut vddd vss clk rst_n pd read sin hit_l hit_h
-+ pd_analog fe_reset blr_fast csa_reset sout armed
++ pd_analog fe_reset preset csa_reset sout armed
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 pixel_logic
 
 * sout drives the next pixel's sin
@@ -50,37 +50,37 @@ xload sout_load sout vddd vss sg13g2_buf_1
 
 .control
 set num_threads=1
-save clk pd read sout armed fe_reset csa_reset blr_fast pd_analog
+save clk pd read sout armed fe_reset csa_reset preset pd_analog
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11
 tran 5n 21u 0 50n
 
 * power-down state, in reset and after it
 meas tran fe_reset_start find v(fe_reset) at=0.15u
 meas tran csa_reset_start find v(csa_reset) at=0.15u
-meas tran blr_fast_start find v(blr_fast) at=0.15u
+meas tran preset_start find v(preset) at=0.15u
 meas tran pd_analog_start find v(pd_analog) at=0.15u
 meas tran armed_start find v(armed) at=0.15u
 meas tran fe_reset_released find v(fe_reset) at=0.45u
 meas tran csa_reset_released find v(csa_reset) at=0.45u
-let start_state = (fe_reset_start gt 0.6) + (csa_reset_start gt 0.6) + (blr_fast_start gt 0.6)
+let start_state = (fe_reset_start gt 0.6) + (csa_reset_start gt 0.6) + (preset_start gt 0.6)
 + + (pd_analog_start gt 0.6) + (armed_start lt 0.6)
 + + (fe_reset_released gt 0.6) + (csa_reset_released gt 0.6)
 
 * wake timing from the fall of pd at 0.5 us
 meas tran fe_reset_fall when v(fe_reset)=0.6 fall=1
 meas tran csa_reset_fall when v(csa_reset)=0.6 fall=1
-meas tran blr_fast_fall when v(blr_fast)=0.6 fall=1
+meas tran preset_fall when v(preset)=0.6 fall=1
 meas tran armed_rise when v(armed)=0.6 rise=1
 meas tran pd_analog_rise when v(pd_analog)=0.6 rise=1 from=1u
 let wake_fe_reset_us = (fe_reset_fall - 0.5e-6) * 1e6
 let wake_csa_reset_us = (csa_reset_fall - 0.5e-6) * 1e6
-let wake_blr_fast_us = (blr_fast_fall - 0.5e-6) * 1e6
+let wake_preset_us = (preset_fall - 0.5e-6) * 1e6
 let wake_armed_us = (armed_rise - 0.5e-6) * 1e6
 let disarm_ns = (pd_analog_rise - 19e-6) * 1e9
 
 * each wake edge within 10 ns of its clk edge
 let wake_misses = (abs(wake_fe_reset_us - 3.0) gt 0.01) + (abs(wake_csa_reset_us - 4.5) gt 0.01)
-+ + (abs(wake_blr_fast_us - 7.0) gt 0.01) + (abs(wake_armed_us - 12.8) gt 0.01)
++ + (abs(wake_preset_us - 6.0) gt 0.01) + (abs(wake_armed_us - 12.8) gt 0.01)
 
 * counter bits before power-down and after the read
 let count = 0
@@ -107,7 +107,7 @@ end
 echo start_state = $&start_state
 echo wake_fe_reset_us = $&wake_fe_reset_us
 echo wake_csa_reset_us = $&wake_csa_reset_us
-echo wake_blr_fast_us = $&wake_blr_fast_us
+echo wake_preset_us = $&wake_preset_us
 echo wake_armed_us = $&wake_armed_us
 echo disarm_ns = $&disarm_ns
 echo count = $&count

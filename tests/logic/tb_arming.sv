@@ -9,12 +9,12 @@ module tb_arming;
 
     logic        clk = 0, rst_n = 1, pd = 0, read = 0, sin = 0;
     logic        hit_l = 0, hit_h = 0;
-    logic        pd_analog, fe_reset, csa_reset, blr_fast, armed, sout;
+    logic        pd_analog, fe_reset, csa_reset, preset, armed, sout;
     logic [11:0] count;
 
     pixel_logic dut (
         .clk, .rst_n, .pd, .read, .sin, .hit_l, .hit_h,
-        .pd_analog, .fe_reset, .csa_reset, .blr_fast, .armed, .sout, .count
+        .pd_analog, .fe_reset, .csa_reset, .preset, .armed, .sout, .count
     );
 
     int checks = 0, failures = 0;
@@ -67,7 +67,7 @@ module tb_arming;
         realtime released;
 
         power_down_and_clear();
-        check(fe_reset && csa_reset && blr_fast && !armed && pd_analog,
+        check(fe_reset && csa_reset && preset && !armed && pd_analog,
               "outputs in power-down");
         pd = 0;
         released = $realtime;
@@ -77,7 +77,7 @@ module tb_arming;
                 run_clock(340);
             end
             begin
-                #1 check(!pd_analog && fe_reset && csa_reset && blr_fast && !armed,
+                #1 check(!pd_analog && fe_reset && csa_reset && preset && !armed,
                          "outputs after release");
                 wait_until(released + 2999);
                 check(fe_reset, "fe_reset before 3.0 us");
@@ -86,22 +86,22 @@ module tb_arming;
                 wait_until(released + 4499);
                 check(csa_reset, "csa_reset before 4.5 us");
                 wait_until(released + 4501);
-                check(!csa_reset && blr_fast, "csa_reset after 4.5 us");
-                wait_until(released + 6999);
-                check(blr_fast, "blr_fast before 7.0 us");
-                wait_until(released + 7001);
-                check(!blr_fast && !armed, "blr_fast after 7.0 us");
+                check(!csa_reset && preset, "csa_reset after 4.5 us");
+                wait_until(released + 5999);
+                check(preset, "preset before 6.0 us");
+                wait_until(released + 6001);
+                check(!preset && !armed, "preset after 6.0 us");
                 wait_until(released + 12799);
                 check(!armed, "armed before 12.8 us");
                 wait_until(released + 12801);
-                check(armed && !fe_reset && !csa_reset && !blr_fast, "armed after 12.8 us");
+                check(armed && !fe_reset && !csa_reset && !preset, "armed after 12.8 us");
                 wait_until(released + 33000);
-                check(armed && !fe_reset && !csa_reset && !blr_fast && !pd_analog,
+                check(armed && !fe_reset && !csa_reset && !preset && !pd_analog,
                       "timer holds once the window opens");
             end
         join
         pd = 1;
-        #1 check(!armed && pd_analog && fe_reset && csa_reset && blr_fast,
+        #1 check(!armed && pd_analog && fe_reset && csa_reset && preset,
                  "pd disarms and restores power-down outputs");
     endtask
 

@@ -12,7 +12,7 @@ module tb_powerdown;
     logic        clk = 0, rst_n = 1, pd = 0, read = 0, sin = 0;
     logic        hit_l_shaped = 0, hit_h_shaped = 0;
     logic        hit_l, hit_h;
-    logic        pd_analog, fe_reset, csa_reset, blr_fast, armed, sout;
+    logic        pd_analog, fe_reset, csa_reset, preset, armed, sout;
     logic [11:0] count;
 
     // comparators held low by pd_analog after their own delay
@@ -28,7 +28,7 @@ module tb_powerdown;
 
     pixel_logic dut (
         .clk, .rst_n, .pd, .read, .sin, .hit_l, .hit_h,
-        .pd_analog, .fe_reset, .csa_reset, .blr_fast, .armed, .sout, .count
+        .pd_analog, .fe_reset, .csa_reset, .preset, .armed, .sout, .count
     );
 
     int checks = 0, failures = 0;

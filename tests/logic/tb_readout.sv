@@ -14,13 +14,13 @@ module tb_readout;
     // the controller reads near, whose sin is the sout of far
     pixel_logic near (
         .clk, .rst_n, .pd, .read, .sin(link), .hit_l(hit_near), .hit_h(1'b0),
-        .pd_analog(), .fe_reset(), .csa_reset(), .blr_fast(), .armed(armed_near),
+        .pd_analog(), .fe_reset(), .csa_reset(), .preset(), .armed(armed_near),
         .sout, .count(count_near)
     );
 
     pixel_logic far (
         .clk, .rst_n, .pd, .read, .sin(chain_in), .hit_l(hit_far), .hit_h(1'b0),
-        .pd_analog(), .fe_reset(), .csa_reset(), .blr_fast(), .armed(armed_far),
+        .pd_analog(), .fe_reset(), .csa_reset(), .preset(), .armed(armed_far),
         .sout(link), .count(count_far)
     );
 

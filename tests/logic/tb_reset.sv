@@ -7,12 +7,12 @@ module tb_reset;
 
     // inputs start unknown, as at power-up
     logic        clk, rst_n, pd, read, sin, hit_l, hit_h;
-    logic        pd_analog, fe_reset, csa_reset, blr_fast, armed, sout;
+    logic        pd_analog, fe_reset, csa_reset, preset, armed, sout;
     logic [11:0] count;
 
     pixel_logic dut (
         .clk, .rst_n, .pd, .read, .sin, .hit_l, .hit_h,
-        .pd_analog, .fe_reset, .csa_reset, .blr_fast, .armed, .sout, .count
+        .pd_analog, .fe_reset, .csa_reset, .preset, .armed, .sout, .count
     );
 
     int checks = 0, failures = 0, unknowns = 0;
@@ -29,7 +29,7 @@ module tb_reset;
         logic [17:0] outputs;
         int unknown_bits;
 
-        outputs = {count, armed, sout, csa_reset, blr_fast, fe_reset, pd_analog};
+        outputs = {count, armed, sout, csa_reset, preset, fe_reset, pd_analog};
         unknown_bits = 0;
         foreach (outputs[i])
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
@@ -53,9 +53,9 @@ module tb_reset;
 
     task automatic check_cleared(input string what);
         check_known(what);
-        check(count == 0 && !sout && !armed && fe_reset && csa_reset && blr_fast,
-              $sformatf("%s: count %h armed %b fe_reset %b csa_reset %b blr_fast %b",
-                        what, count, armed, fe_reset, csa_reset, blr_fast));
+        check(count == 0 && !sout && !armed && fe_reset && csa_reset && preset,
+              $sformatf("%s: count %h armed %b fe_reset %b csa_reset %b preset %b",
+                        what, count, armed, fe_reset, csa_reset, preset));
         check(pd_analog == pd, $sformatf("%s: pd_analog %b with pd %b", what, pd_analog, pd));
     endtask
 
@@ -122,12 +122,12 @@ module tb_reset;
         // reset in the middle of the wake
         pd = 0;
         #(PERIOD / 2) run_clock(70);
-        check(!fe_reset && !csa_reset && !blr_fast && !armed, "wake half done");
+        check(!fe_reset && !csa_reset && !preset && !armed, "wake half done");
         rst_n = 0;
         #20 check_cleared("reset during the wake");
         rst_n = 1;
         run_clock(127);
-        check(!armed && !blr_fast, "127 cycles after a reset in the wake");
+        check(!armed && !preset, "127 cycles after a reset in the wake");
         run_clock(1);
         check(armed, "128 cycles after a reset in the wake");
         run_clock(7);
