@@ -33,20 +33,19 @@ xch hn vss cap_cmim w=1.15u l=1.15u $ 2 ff and about 3 ff of junctions and gates
 xh5 hnb hn vdda vdda sg13_lv_pmos w=0.15u l=2u $ long, so the slow edge of hn draws little
 xh6 hnb hn vss vss sg13_lv_nmos w=0.15u l=2u $ long
 
-* sense on vbl while preset or held
+* hold while preset or for a while after a hit
 xk1 look hnb vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ nand of hnb and agb: preset or held
 xk2 look agb vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ nand
 xk3 look hnb kn vss sg13_lv_nmos w=0.3u l=0.13u $ nand
 xk4 kn agb vss vss sg13_lv_nmos w=0.3u l=0.13u $ nand
 xk5 lookb look vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ inverter
 xk6 lookb look vss vss sg13_lv_nmos w=0.15u l=0.13u $ inverter
-xs1 sense look shaped vdda sg13_lv_pmos w=0.15u l=0.13u $ switch, small charge on shaped
-xs2 sense lookb vbl vdda sg13_lv_pmos w=0.15u l=0.13u $ switch
 
-* preamp, gain about 5, which clips the drive at about 15 mv of error
-xp1 pa sense pt vss sg13_lv_nmos w=2u l=2u $ 10 na, weak inversion, 4 um2 for about 2 mv of offset
+* preamp, gain about 5, which clips the drive at about 15 mv of error; 60 na, so that it
+* recovers from a pulse within the hold
+xp1 pa shaped pt vss sg13_lv_nmos w=2u l=2u $ 30 na, weak inversion, 4 um2 for about 2 mv of offset
 xp2 pb vbl pt vss sg13_lv_nmos w=2u l=2u $ matched to xp1
-xp3 pt vbn_dac nt vss sg13_lv_nmos w=1.5u l=8u ng=10 $ 10 dac units, 20 na
+xp3 pt vbn_dac nt vss sg13_lv_nmos w=4.5u l=8u ng=30 $ 30 dac units, 60 na
 xp4 pa pa vdda vdda sg13_lv_pmos w=1.5u l=2u ng=3 $ diode, 3 fingers
 xp5 pb pb vdda vdda sg13_lv_pmos w=1.5u l=2u ng=3 $ diode, 3 fingers
 xp6 pa pb vdda vdda sg13_lv_pmos w=1u l=2u ng=2 $ cross-coupled, 2 of 3 fingers: gain (1+2/3)/(1-2/3) = 5
@@ -55,27 +54,35 @@ xp7 pb pa vdda vdda sg13_lv_pmos w=1u l=2u ng=2 $ cross-coupled
 * integrator: the ota charges cint; vint reaches the summing node through cr, which makes a
 * proportional path of 5 gm cr / cint (about 2.5 us with ch), and through a dc transconductor
 * that supplies the summing node's leakage. vint settles near oa, so both halves of the ota
-* see the same drain voltage
-xi1 oa pb ti vss sg13_lv_nmos w=0.5u l=2u $ weak inversion
-xi2 vint pa ti vss sg13_lv_nmos w=0.5u l=2u $ matched to xi1
+* see the same drain voltage. a hold steers the ota's output onto oa and leaves vint on cint,
+* so the preamp can recover from a pulse without the integrator following it
+xi1 oa pb ti vss sg13_lv_nmos w=1u l=4u $ weak inversion, 4 um2
+xi2 io pa ti vss sg13_lv_nmos w=1u l=4u $ matched to xi1
 xi3 oa oa vdda vdda sg13_lv_pmos w=0.5u l=8u $ mirror load, long for a high vsg
-xi4 vint oa vdda vdda sg13_lv_pmos w=0.5u l=8u $ matched to xi3
+xi4 io oa vdda vdda sg13_lv_pmos w=0.5u l=8u $ matched to xi3
 xi5 ti vbn_dac nt vss sg13_lv_nmos w=0.15u l=8u $ one dac unit, 2 na
+xsa io look vint vdda sg13_lv_pmos w=0.15u l=0.13u $ output onto vint
+xsb io lookb oa vdda sg13_lv_pmos w=0.15u l=0.13u $ output onto oa while held
 xcint vint vss cap_cmim w=8.2u l=8.2u $ 100 ff
 xcr vint sum cap_cmim w=1.63u l=1.63u $ 4 ff
 xv vint agb oa vdda sg13_lv_pmos w=0.15u l=0.13u $ vint at oa while preset
 
-* dc transconductor: the summing node sinks a few pa through the shaper's input gate, so the
-* source is one-sided. vint against oa on a 1:15 pair puts 2 pa into sum at balance and at most
-* 31 pa, from a 0.5 na tail divided by 16
-xq1 qa vint tq vss sg13_lv_nmos w=0.3u l=2u $ one unit
-xq2 vdda oa tq vss sg13_lv_nmos w=4.5u l=2u ng=15 $ 15 units
+* dc transconductor: vint against oa, 0.5 na tail, each side divided by 16 into sum, about
+* 0.46 ns; it holds vint near oa and supplies the summing node's leakage, pa either way. the pa
+* mirrors are thick-oxide devices, because a thin-oxide nmos carries about 1 na at vgs = 0 at ff
+* and 70 c, and a thin-oxide pmos about 10 pa
+xq1 qa vint tq vss sg13_lv_nmos w=0.3u l=2u $ weak inversion
+xq2 qb oa tq vss sg13_lv_nmos w=0.3u l=2u $ matched to xq1
 xq3 tq vbn_dac q1 vss sg13_lv_nmos w=0.15u l=8u $ four dac units in series, 0.5 na
 xq4 q1 vbn_dac q2 vss sg13_lv_nmos w=0.15u l=8u $ in series
 xq5 q2 vbn_dac q3 vss sg13_lv_nmos w=0.15u l=8u $ in series
 xq6 q3 vbn_dac nt vss sg13_lv_nmos w=0.15u l=8u $ in series
-xq7 qa qa vdda vdda sg13_lv_pmos w=2.4u l=4u ng=16 $ 16 fingers, long against leakage at ff
-xq9 sum qa vdda vdda sg13_lv_pmos w=0.15u l=4u $ one finger, sources into sum
+xq7 qa qa vdda vdda sg13_hv_pmos w=4.8u l=0.5u ng=16 $ 16 fingers, short for a fast pole
+xq8 qb qb vdda vdda sg13_hv_pmos w=4.8u l=0.5u ng=16 $ 16 fingers
+xq9 sum qa vdda vdda sg13_hv_pmos w=0.3u l=0.5u $ one finger, sources into sum
+xq10 qn qb vdda vdda sg13_hv_pmos w=0.3u l=0.5u $ one finger
+xq11 qn qn vss vss sg13_hv_nmos w=0.3u l=0.5u $ 1:1
+xq12 sum qn vss vss sg13_hv_nmos w=0.3u l=0.5u $ sinks from sum
 
 * footer: the tails leak nA at ff and 70 c with their gates at vss
 xn1 nt pdb vss vss sg13_lv_nmos w=0.3u l=0.13u $ shortest nmos leaks least

@@ -72,7 +72,7 @@ def test_peak_is_measured_from_the_baseline_and_undershoot_is_positive_below():
     assert height == pytest.approx(0.10)
     assert when == 2
     assert pulse.undershoot(t, v, 2, 4, 0.60) == pytest.approx(0.01)
-    assert pulse.undershoot(t, [0.60, 0.61, 0.70, 0.62, 0.61], 2, 4, 0.60) == pytest.approx(-0.01)
+    assert pulse.undershoot(t, [0.60, 0.61, 0.70, 0.62, 0.61], 2, 4, 0.60) == 0.0
 
 
 def test_tail_is_a_share_of_the_height_on_either_side():

@@ -10,9 +10,9 @@ def peak(t, v, start, stop, baseline):
 
 
 def undershoot(t, v, start, stop, baseline):
-    """Depth below baseline of the lowest point in start .. stop (positive when below)."""
+    """Depth below baseline of the lowest point in start .. stop, zero when it never goes below."""
     _, vs = table.window(t, v, start, stop)
-    return baseline - min(vs)
+    return max(0.0, baseline - min(vs))
 
 
 def tail_pct(t, v, injected, delay, baseline, height):
