@@ -1,8 +1,8 @@
 .subckt blr vdda vss pd vbn_dac preset hit shaped vbl sum top out
 
 * preset order
-* the follower opens two gates after preset falls and ch returns to out two gates later, so
-* the summing node keeps the charge that puts out at vbl; c lets go of vbl first
+* c lets go of vbl one gate after preset falls, the follower opens one gate later and ch returns
+* to out two gates after that, so the summing node keeps the charge that puts out at vbl
 xg1 agb preset vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ inverter
 xg2 agb preset vss vss sg13_lv_nmos w=0.15u l=0.13u $ inverter
 xg3 ag agb vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ inverter
@@ -28,7 +28,7 @@ xh1 hitb hit vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ inverter
 xh2 hitb hit vss vss sg13_lv_nmos w=0.15u l=0.13u $ inverter
 xh3 hn hitb vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ recharges hn at once
 xh4 hn vbn_dac vss vss sg13_lv_nmos w=0.3u l=8u ng=2 $ 2 dac units, 4 na
-xh7 hn ag vss vss sg13_lv_nmos w=0.15u l=0.13u $ empties hn while preset
+xh7 hn agb vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ fills hn while preset, so the hold outlasts the release while the preamp recovers
 xch hn vss cap_cmim w=1.15u l=1.15u $ 2 ff and about 3 ff of junctions and gates: 5 ff x 0.8 v / 4 na
 xh5 hnb hn vdda vdda sg13_lv_pmos w=0.15u l=2u $ long, so the slow edge of hn draws little
 xh6 hnb hn vss vss sg13_lv_nmos w=0.15u l=2u $ long
@@ -67,8 +67,9 @@ xcint vint vss cap_cmim w=8.2u l=8.2u $ 100 ff
 xcr vint sum cap_cmim w=1.63u l=1.63u $ 4 ff
 xv vint agb oa vdda sg13_lv_pmos w=0.15u l=0.13u $ vint at oa while preset
 
-* dc transconductor: vint against oa, 0.5 na tail, each side divided by 16 into sum, about
-* 0.46 ns; it holds vint near oa and supplies the summing node's leakage, pa either way. the pa
+* dc transconductor: vint against oa, 0.5 na tail, each side divided by 48 into sum, about
+* 0.15 ns, a tenth of the proportional path's crossover with cr; it holds vint near oa and
+* supplies the summing node's leakage, up to 5 pa either way. the pa
 * mirrors are thick-oxide devices, because a thin-oxide nmos carries about 1 na at vgs = 0 at ff
 * and 70 c, and a thin-oxide pmos about 10 pa
 xq1 qa vint tq vss sg13_lv_nmos w=0.3u l=2u $ weak inversion
@@ -77,8 +78,8 @@ xq3 tq vbn_dac q1 vss sg13_lv_nmos w=0.15u l=8u $ four dac units in series, 0.5 
 xq4 q1 vbn_dac q2 vss sg13_lv_nmos w=0.15u l=8u $ in series
 xq5 q2 vbn_dac q3 vss sg13_lv_nmos w=0.15u l=8u $ in series
 xq6 q3 vbn_dac nt vss sg13_lv_nmos w=0.15u l=8u $ in series
-xq7 qa qa vdda vdda sg13_hv_pmos w=4.8u l=0.5u ng=16 $ 16 fingers, short for a fast pole
-xq8 qb qb vdda vdda sg13_hv_pmos w=4.8u l=0.5u ng=16 $ 16 fingers
+xq7 qa qa vdda vdda sg13_hv_pmos w=14.4u l=0.5u ng=48 $ 48 fingers, short for a fast pole
+xq8 qb qb vdda vdda sg13_hv_pmos w=14.4u l=0.5u ng=48 $ 48 fingers
 xq9 sum qa vdda vdda sg13_hv_pmos w=0.3u l=0.5u $ one finger, sources into sum
 xq10 qn qb vdda vdda sg13_hv_pmos w=0.3u l=0.5u $ one finger
 xq11 qn qn vss vss sg13_hv_nmos w=0.3u l=0.5u $ 1:1

@@ -1,8 +1,8 @@
 .subckt pixel_analog vdda vss in inj vbl vthl vthh tl0 tl1 tl2 tl3 th0 th1 th2 th3 pd fe_reset preset csa_reset hit_l hit_h
 + gate csa_x csa_xg sum sumg sh_y sh_yg shaped blr_in
-* wake order: fe_reset ends the rf gate precharge, csa_reset then releases the charge amplifier
-* while the shaper still follows its input with ch and vint held, so that the amplifier's small
-* dc step never reaches the shaper, and preset releases the shaper and the restorer last
+* wake order: fe_reset ends the rf gate precharge, preset then releases the shaper and the
+* restorer while the charge amplifier is still held in reset, so that the shaper's release cannot
+* disturb it, and csa_reset releases the charge amplifier last; the restorer clears its small dc step
 xbias vdda vss pd fe_reset vbn vbnc vbp vbn_dac vrf bias
 * each loop closes through a pair of ports (gate and in, csa_x and csa_xg, sumg and sum,
 * sh_yg and sh_y, blr_in and shaped) that the benches join, or break to measure the loop gain

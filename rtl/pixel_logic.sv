@@ -18,8 +18,8 @@ module pixel_logic (
 );
 
     localparam int FE_RESET_CYCLES  = 30;
-    localparam int CSA_RESET_CYCLES = 45;
-    localparam int PRESET_CYCLES    = 60;
+    localparam int CSA_RESET_CYCLES = 60;
+    localparam int PRESET_CYCLES    = 45;
     localparam int ARM_CYCLES       = 128;
 
     // Counting opens this many cycles after armed rises. A pulse whose charge

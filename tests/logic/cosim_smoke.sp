@@ -79,8 +79,8 @@ let wake_armed_us = (armed_rise - 0.5e-6) * 1e6
 let disarm_ns = (pd_analog_rise - 19e-6) * 1e9
 
 * each wake edge within 10 ns of its clk edge
-let wake_misses = (abs(wake_fe_reset_us - 3.0) gt 0.01) + (abs(wake_csa_reset_us - 4.5) gt 0.01)
-+ + (abs(wake_preset_us - 6.0) gt 0.01) + (abs(wake_armed_us - 12.8) gt 0.01)
+let wake_misses = (abs(wake_fe_reset_us - 3.0) gt 0.01) + (abs(wake_csa_reset_us - 6.0) gt 0.01)
++ + (abs(wake_preset_us - 4.5) gt 0.01) + (abs(wake_armed_us - 12.8) gt 0.01)
 
 * counter bits before power-down and after the read
 let count = 0
