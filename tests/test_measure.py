@@ -190,3 +190,14 @@ def test_phase_margin_none_without_gain():
     frequency = [1, 10, 100]
     assert loop.phase_margin(frequency, [0.5, 0.4, 0.3]) is None
     assert loop.phase_margin(frequency, [5, 4, 3]) is None
+
+
+def test_crossing_finds_the_edge_after_start_and_its_direction():
+    t = [0, 1, 2, 3, 4, 5]
+    v = [0.0, 1.0, 0.0, 1.0, 0.0, 0.0]
+    assert table.crossing(t, v, 0, 0.5) == pytest.approx(0.5)
+    assert table.crossing(t, v, 1, 0.5) == pytest.approx(2.5)
+    assert table.crossing(t, v, 0, 0.5, rising=False) == pytest.approx(1.5)
+    assert table.crossing(t, v, 3, 0.25, rising=False) == pytest.approx(3.75)
+    with pytest.raises(table.TableError):
+        table.crossing(t, v, 4, 0.5)

@@ -69,3 +69,14 @@ def mean(x, y, start, stop):
     xs, ys = window(x, y, start, stop)
     area = sum((x1 - x0) * (y0 + y1) / 2 for x0, x1, y0, y1 in zip(xs, xs[1:], ys, ys[1:]))
     return area / (xs[-1] - xs[0])
+
+
+def crossing(x, y, start, level, rising=True):
+    """First x after start where y passes level upward (or downward), by linear interpolation."""
+    for index in range(1, len(x)):
+        if x[index] <= start:
+            continue
+        y0, y1 = y[index - 1], y[index]
+        if (y0 < level <= y1) if rising else (y0 > level >= y1):
+            return x[index - 1] + (level - y0) * (x[index] - x[index - 1]) / (y1 - y0)
+    raise TableError(f"no {'rising' if rising else 'falling'} crossing of {level} after {start}")
