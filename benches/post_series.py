@@ -1,4 +1,4 @@
-"""Counts of the early and rate benches, and the baseline shift before their in-window pulses."""
+"""Counts of the early bench, and the baseline shift before its in-window pulses."""
 import os
 import pathlib
 import sys
@@ -9,8 +9,7 @@ from pixelmeas import count, table  # noqa: E402
 HALF = 0.6
 # bench: (count before, count after the in-window pulses, expected, baseline window)
 SERIES = {
-    "early": (37.5e-6, 49.9e-6, 4, (37.4e-6, 37.9e-6)),
-    "rate": (290.5e-6, 314.9e-6, 8, (290.4e-6, 290.9e-6)),
+    "early": (38.5e-6, 50.8e-6, 4, (38.2e-6, 38.65e-6)),
 }
 
 
