@@ -9,12 +9,16 @@ from pixelmeas import count, table  # noqa: E402
 
 HALF = 0.6
 SPACING = 3e-6
-PULSES = 10
+PULSES = 8
 # charge: (first pulse, counts expected)
-TRAINS = {700: (45e-6, 0), 2220: (75e-6, PULSES), 4400: (105e-6, 0)}
+TRAINS = {700: (45e-6, 0), 2220: (69e-6, PULSES), 4400: (93e-6, 0)}
 QUIET = (40e-6, 44.9e-6)
 CALIBRATION = (14e-6, 14.9e-6, 1400)
-BEFORE = (0.2e-6, 0.02e-6)
+# the baseline of a train: shaped between its last five pulses, from 1.6 us after each pulse, when
+# the pulse and the hold after it are over, to just before the next, against vbl; the input
+# noise (about 4 mv rms) leaves about 25 e of scatter in this mean
+GAP = (1.6e-6, 2.95e-6)
+LAST = 5
 
 
 def figures(columns):
@@ -29,16 +33,18 @@ def figures(columns):
     if gain <= 0:
         raise table.TableError("the calibrated threshold lies below the baseline")
 
+    vbl = table.mean(t, columns["v(vbl)"], *QUIET)
     quiet = table.mean(t, shaped, *QUIET)
     _, values = table.window(t, shaped, *QUIET)
     rms = math.sqrt(sum((value - quiet) ** 2 for value in values) / len(values))
-    result = {"gain_uv_per_e": gain * 1e6, "noise_e": rms / gain}
+    result = {"gain_uv_per_e": gain * 1e6, "noise_e": rms / gain, "quiet_e": (quiet - vbl) / gain}
 
     missed = 0
     for charge, (first, expected) in TRAINS.items():
         last = first + (PULSES - 1) * SPACING
-        baseline = table.mean(t, shaped, last - BEFORE[0], last - BEFORE[1])
-        result[f"shift_{charge}_e"] = (baseline - quiet) / gain
+        starts = [first + k * SPACING for k in range(PULSES - LAST, PULSES)]
+        baseline = sum(table.mean(t, shaped, start + GAP[0], start + GAP[1]) for start in starts) / LAST
+        result[f"shift_{charge}_e"] = (baseline - vbl) / gain
         counted = count.word(bits, last + SPACING - 0.1e-6, HALF) - count.word(bits, first - 0.1e-6, HALF)
         result[f"counted_{charge}"] = counted
         missed += abs(counted - expected)
@@ -48,7 +54,7 @@ def figures(columns):
 
 
 def main():
-    needed = ["v(shaped)", "v(vthl)"] + [f"v(c{bit})" for bit in range(count.BITS)]
+    needed = ["v(shaped)", "v(vbl)", "v(vthl)"] + [f"v(c{bit})" for bit in range(count.BITS)]
     columns = table.read(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "rate.txt", needed=needed)
     for key, value in figures(columns).items():
         print(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")

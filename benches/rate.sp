@@ -11,21 +11,21 @@ rclk clk_src clk 1k
 vread read_src 0 0
 rread read_src read 1k
 
-* input noise from 39 us: a seeded white current of 0.45 na per 10 ns sample, 4e-27 a2/hz, which
-* the noise bench's transfer turns into about 160 e at shaped (bench instrument)
-vnz nz 0 trrandom(2 10n 39u 1 0)
-bnz vss in i = 0.45n * v(nz)
+* input noise from 39 us: a seeded white current of 0.2 na per 50 ns sample, 4e-27 a2/hz up to
+* well past the shaping band, about 160 e at shaped, which the post prints (bench instrument)
+vnz nz 0 trrandom(2 50n 39u 1 0)
+bnz vss in i = 0.2n * v(nz)
 
-* quiet from 39 us to 45 us, then 10 pulses each of 700, 2,220 and 4,400 e
-i700 vss in pulse(0 {700*q_e/10n} 45u 0.1n 0.1n 9.9n 3u 10)
-i2220 vss in pulse(0 {2220*q_e/10n} 75u 0.1n 0.1n 9.9n 3u 10)
-i4400 vss in pulse(0 {4400*q_e/10n} 105u 0.1n 0.1n 9.9n 3u 10)
+* quiet from 39 us to 45 us, then 8 pulses each of 700, 2,220 and 4,400 e
+i700 vss in pulse(0 {700*q_e/10n} 45u 0.1n 0.1n 9.9n 3u 8)
+i2220 vss in pulse(0 {2220*q_e/10n} 69u 0.1n 0.1n 9.9n 3u 8)
+i4400 vss in pulse(0 {4400*q_e/10n} 93u 0.1n 0.1n 9.9n 3u 8)
 
 .control
 set wr_singlescale
 set wr_vecnames
 save shaped vbl vthl c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11
-tran 10n 136u 0 10n
+tran 10n 117u 0 50n
 wrdata rate.txt v(shaped) v(vbl) v(vthl)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
 .endc

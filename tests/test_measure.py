@@ -32,6 +32,14 @@ def test_table_refuses_garbled_input(tmp_path, text):
         table.read(write(tmp_path / "a.txt", text))
 
 
+def test_table_merges_a_repeated_time_only_where_the_values_agree(tmp_path):
+    columns = table.read(write(tmp_path / "a.txt", "time v(a)\n0 1\n1e-6 2\n1e-6 2.0000000001\n2e-6 4\n"))
+    assert columns["time"] == [0.0, 1e-6, 2e-6]
+    assert columns["v(a)"] == [1.0, 2.0, 4.0]
+    with pytest.raises(table.TableError):
+        table.read(write(tmp_path / "b.txt", "time v(a)\n0 1\n1e-6 2\n1e-6 2.1\n2e-6 4\n"))
+
+
 def test_table_missing_file_and_column(tmp_path):
     with pytest.raises(table.TableError):
         table.read(tmp_path / "none.txt")

@@ -7,6 +7,14 @@ class TableError(ValueError):
     pass
 
 
+def _close(a, b):
+    try:
+        x, y = float(a), float(b)
+    except ValueError:
+        return False
+    return abs(x - y) <= 1e-9 + 1e-7 * max(abs(x), abs(y))
+
+
 def read(path, needed=()):
     """Columns of a wrdata table by vector name; every value must be a finite number."""
     path = pathlib.Path(path)
@@ -19,7 +27,14 @@ def read(path, needed=()):
     if len(set(names)) != len(names):
         raise TableError(f"{path}: repeated column names")
     columns = {name: [] for name in names}
+    previous = None
     for number, fields in enumerate(lines[1:], start=2):
+        # at a breakpoint ngspice takes steps far below the printed resolution of time, so a time
+        # can repeat; such rows are one instant and must agree, or the table is garbled
+        if previous is not None and fields[0] == previous[0] and len(fields) == len(previous):
+            if all(_close(a, b) for a, b in zip(fields[1:], previous[1:])):
+                continue
+        previous = fields
         if len(fields) != len(names):
             raise TableError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
         for name, field in zip(names, fields):
