@@ -190,3 +190,63 @@ def test_phase_margin_none_without_gain():
     frequency = [1, 10, 100]
     assert loop.phase_margin(frequency, [0.5, 0.4, 0.3]) is None
     assert loop.phase_margin(frequency, [5, 4, 3]) is None
+
+
+# operating point of the loop-gain analyses
+
+def test_nodesets_keep_circuit_nodes_only():
+    names = ["time", "shaped", "vdda#branch", "n.x1.m1#GP", "xpixel.xblr.qa", "in"]
+    values = [2e-5, 0.6499, -1e-6, 0.4, 1.17, 0.8387]
+    cards = loop.nodesets(names, values, ["xpixel.xblr.qa"])
+    assert cards == [".nodeset v(shaped)=0.6499", ".nodeset v(in)=0.8387"]
+    assert len(loop.nodesets(names, values)) == 3
+
+
+@pytest.mark.parametrize("names, values, skip", [
+    (["time", "shaped"], [0.0, 0.65], ["qa"]),
+    (["time", "shaped"], [0.0], []),
+    (["time", "shaped"], [0.0, math.nan], []),
+    (["time", "a#branch"], [0.0, 1.0], []),
+])
+def test_nodesets_refuse_bad_input(names, values, skip):
+    with pytest.raises(ValueError):
+        loop.nodesets(names, values, skip)
+
+
+def test_cards_go_before_the_last_end():
+    deck = "title\nr1 a 0 1k\n.control\nop\n.endc\n.subckt s a\n.ends\n.END\n"
+    assert loop.before_end(deck, ["x", "y"]).splitlines()[-3:] == ["x", "y", ".END"]
+    with pytest.raises(ValueError):
+        loop.before_end("title\n.control\n.endc\n.ends\n", ["x"])
+
+
+def test_drift_lists_signed_differences_beyond_their_limits():
+    reference = {"a": 0.650, "b": 0.900, "c": 0.250}
+    found = {"a": 0.6515, "b": 0.8970, "c": 0.2501}
+    away = loop.drift(reference, found, {"a": 2e-3, "b": 2e-3, "c": 1e-3})
+    assert [name for name, _ in away] == ["b"]
+    assert away[0][1] == pytest.approx(-3e-3)
+    assert loop.drift(found, reference, {"b": 2e-3})[0][1] == pytest.approx(3e-3)
+    assert loop.drift(reference, {**found, "c": math.nan}, {"c": 1e-3})[0][0] == "c"
+    with pytest.raises(ValueError):
+        loop.drift(reference, found, {"d": 1e-3})
+
+
+def test_read_point_gives_the_one_row(tmp_path):
+    values = loop.read_point(write(tmp_path / "op.txt", " vss v(a) v(b)\n 0 0.65 1.2e-1\n"))
+    assert values == {"vss": 0.0, "v(a)": 0.65, "v(b)": 0.12}
+
+
+@pytest.mark.parametrize("text", [
+    " vss v(a)\n 0 0.65\n 0 0.66\n",
+    " vss v(a)\n 0\n",
+    " vss v(a)\n 0 nan\n",
+    " vss v(a)\n 0 x\n",
+    " v(a) v(a)\n 0 1\n",
+    "",
+])
+def test_read_point_refuses_garbled_input(tmp_path, text):
+    with pytest.raises(table.TableError):
+        loop.read_point(write(tmp_path / "op.txt", text))
+    with pytest.raises(table.TableError):
+        loop.read_point(tmp_path / "none.txt")
