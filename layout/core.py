@@ -15,10 +15,13 @@ CSA = {
     "m6": ("nmos", 15, 4, 30),
     "m7": ("pmos", 0.3, 0.13, 1),
     "m8": ("nmos", 0.15, 0.13, 1),
-    "m9": ("pmos", 0.15, 0.13, 1),
+    "m9": ("pmos", 0.3, 0.13, 1),
     "m10": ("nmos", 2, 0.13, 2),
     "m11": ("pmos", 0.15, 1, 1),
     "m12": ("nmos", 0.15, 0.13, 1),
+    "m13": ("pmos", 0.15, 0.13, 1),
+    "m14": ("nmos", 0.15, 0.13, 1),
+    "m15": ("pmos", 0.15, 0.13, 1),
     "mrf": ("pmos", 0.3, 4, 1),
 }
 SHAPER = {
@@ -282,6 +285,9 @@ def main():
         "csa_reset_n": mos_params(CSA["m8"]),
         "csa_reset_p": mos_params(CSA["m7"]),
         "csa_switch": mos_params(CSA["m9"]),
+        "csa_switch_dummy": mos_params(CSA["m15"]),
+        "csa_dummy_drive_n": mos_params(CSA["m14"]),
+        "csa_dummy_drive_p": mos_params(CSA["m13"]),
         "csa_rf": mos_params(CSA["mrf"]),
         "shaper_input": mos_params(SHAPER["m1"]),
         "shaper_booster": mos_params(SHAPER["m3"]),
@@ -315,11 +321,13 @@ def main():
         items.append(("csa_mirror", ["vss"] * 2, None))
         mirror.append(items)
 
+    # reset inverters first, beside their columns
     nmos = [
+        ("csa_reset_n", ["vss", "rstb"], "reset"),
+        ("csa_dummy_drive_n", ["rstd", "vss"], "rstb"),
         ("csa_sink_cascode", alternate("nc", "csa_out", strips("csa_sink_cascode")), "vbnc"),
         ("csa_footer", ["vss", "ns", "vss"], "pdb"),
         ("csa_pd_n", ["pdb", "vss"], "pd"),
-        ("csa_reset_n", ["rstb", "vss"], "reset"),
         ("shaper_input", ["vss", "vss"], None),
         ("shaper_input", ["y", "vss"], "sumg"),
         ("shaper_booster", ["vss", "gb"], "yg"),
@@ -327,12 +335,15 @@ def main():
         ("shaper_cascode", ["y", "out"], "gb"),
     ]
 
-    # csa input halves round the cascode, booster halves outside them
+    # csa input halves round the cascode, booster halves outside them;
+    # the switch's dummy between the switch and rf keeps the strips on in together
     half = strips("csa_input")
     pmos = [
-        ("csa_rf", ["csa_out", "in"], "vrf"),
         ("csa_switch", ["csa_out", "in"], "rstb"),
+        ("csa_switch_dummy", ["in", "in"], "rstd"),
+        ("csa_rf", ["in", "csa_out"], "vrf"),
         ("csa_reset_p", ["rstb", "vdda"], "reset"),
+        ("csa_dummy_drive_p", ["rstd", "vdda"], "rstb"),
         ("csa_pd_p", ["pdb", "vdda"], "pd"),
         ("csa_input_dummy", ["vdda", "vdda"], None),
         ("csa_booster", alternate("vdda", "g2", strips("csa_booster")), "xg"),
@@ -351,10 +362,10 @@ def main():
     shaper_pmos.append(("shaper_mirror", ["vdda"] * 2, None))
 
     row_specs = [(items, ["ns", "nc", "g2"], ["vbn"], "vss", "ptap") for items in mirror]
-    row_specs.append((nmos, ["csa_out", "nc", "ns", "pdb", "rstb", "y", "gb", "out"],
-                      ["vbnc", "pdb", "pd", "reset", "sumg", "yg", "gb"], "vss", "ptap"))
-    row_specs.append((pmos, ["in", "pdb", "csa_out", "rstb", "x", "g2"],
-                      ["vrf", "rstb", "reset", "pd", "xg", "gate", "g2"], "vdda", "ntap"))
+    row_specs.append((nmos, ["csa_out", "nc", "ns", "pdb", "rstb", "y", "gb", "out", "rstd"],
+                      ["vbnc", "pdb", "pd", "reset", "rstb", "sumg", "yg", "gb"], "vss", "ptap"))
+    row_specs.append((pmos, ["in", "pdb", "csa_out", "rstb", "x", "g2", "rstd"],
+                      ["vrf", "rstb", "reset", "pd", "xg", "gate", "g2", "rstd"], "vdda", "ntap"))
     row_specs.append((shaper_pmos, ["out", "gb"], ["vbp"], "vdda", "ntap"))
 
     widths = [sum(devices[name].width for name, _, _ in items) + GAP * (len(items) - 1)
