@@ -1,4 +1,4 @@
-.subckt blr vdda vss pd vbn_dac preset hit shaped vbl sum top out
+.subckt blr vdda vss pd vbn vbn_dac preset hit shaped vbl sum top out
 
 * preset order
 * c lets go of vbl one gate after preset falls, the follower opens one gate later and ch returns
@@ -23,13 +23,23 @@ xc top agb vbl vdda sg13_lv_pmos w=0.3u l=0.13u $ ch plate to vbl
 xb top bl out vdda sg13_lv_pmos w=0.6u l=0.13u $ ch back on out
 xbn top bh out vss sg13_lv_nmos w=0.3u l=0.13u $ nmos half, so the switch conducts at any output level
 
-* hold for about 1 us after hit falls: 4 na of dac units discharge hn from vdda
+* hold for about 2 us from the rise of hit, however long hit stays high, so that a baseline stuck
+* above vthl cannot hold the restorer for ever: the rise charges hn through a three-gate pulse, and
+* one dac unit discharges it
 xh1 hitb hit vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ inverter
 xh2 hitb hit vss vss sg13_lv_nmos w=0.15u l=0.13u $ inverter
-xh3 hn hitb vdda vdda sg13_lv_pmos w=0.3u l=0.13u $ recharges hn at once
-xh4 hn vbn_dac vss vss sg13_lv_nmos w=0.3u l=8u ng=2 $ 2 dac units, 4 na
+xh8 hd1 hitb vdda vdda sg13_lv_pmos w=0.15u l=1u $ weak, about 1 ns on its 3 ff
+xh9 hd1 hitb vss vss sg13_lv_nmos w=0.15u l=1u $ weak
+xh10 hdb hd1 vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ delay, low a while after hit rises
+xh11 hdb hd1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ delay
+xh12 trigb hit vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ nand of hit and hdb
+xh13 trigb hdb vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ nand
+xh14 trigb hit th vss sg13_lv_nmos w=0.3u l=0.13u $ nand
+xh15 th hdb vss vss sg13_lv_nmos w=0.3u l=0.13u $ nand
+xh3 hn trigb vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ charges hn on the rise
+xh4 hn vbn_dac vss vss sg13_lv_nmos w=0.15u l=8u $ one dac unit, 2 na
 xh7 hn agb vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ fills hn while preset, so the hold outlasts the release while the preamp recovers
-xch hn vss cap_cmim w=1.15u l=1.15u $ 2 ff and about 3 ff of junctions and gates: 5 ff x 0.8 v / 4 na
+xch hn vss cap_cmim w=1.15u l=1.15u $ 2 ff and about 3 ff of junctions and gates: 5 ff x 0.7 v / 2 na
 xh5 hnb hn vdda vdda sg13_lv_pmos w=0.15u l=2u $ long, so the slow edge of hn draws little
 xh6 hnb hn vss vss sg13_lv_nmos w=0.15u l=2u $ long
 
@@ -41,15 +51,19 @@ xk4 kn agb vss vss sg13_lv_nmos w=0.3u l=0.13u $ nand
 xk5 lookb look vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ inverter
 xk6 lookb look vss vss sg13_lv_nmos w=0.15u l=0.13u $ inverter
 
-* preamp, gain about 5, which clips the drive at about 15 mv of error; 60 na, so that it
-* recovers from a pulse within the hold
-xp1 pa shaped pt vss sg13_lv_nmos w=2u l=2u $ 30 na, weak inversion, 4 um2 for about 2 mv of offset
+* preamp, gain about 5, which clips the drive at about 15 mv of error; its output pole near
+* 0.3 us delays the edge of a pulse past the start of the hold. its tail sits on vbn, because
+* more gate area on vbn_dac made that line settle in 10 us at slow
+xp1 pa shaped pt vss sg13_lv_nmos w=2u l=2u $ 12 na, weak inversion, 4 um2 for about 2 mv of offset
 xp2 pb vbl pt vss sg13_lv_nmos w=2u l=2u $ matched to xp1
-xp3 pt vbn_dac nt vss sg13_lv_nmos w=4.5u l=8u ng=30 $ 30 dac units, 60 na
+xp3 pt vbn pt2 vss sg13_lv_nmos w=0.5u l=8u $ four vbn units in series, 25 na
+xp8 pt2 vbn nt vss sg13_lv_nmos w=0.5u l=8u $ in series
 xp4 pa pa vdda vdda sg13_lv_pmos w=1.5u l=2u ng=3 $ diode, 3 fingers
 xp5 pb pb vdda vdda sg13_lv_pmos w=1.5u l=2u ng=3 $ diode, 3 fingers
 xp6 pa pb vdda vdda sg13_lv_pmos w=1u l=2u ng=2 $ cross-coupled, 2 of 3 fingers: gain (1+2/3)/(1-2/3) = 5
 xp7 pb pa vdda vdda sg13_lv_pmos w=1u l=2u ng=2 $ cross-coupled
+xcpa pa vdda cap_cmim w=3.5u l=3.5u $ 20 ff
+xcpb pb vdda cap_cmim w=3.5u l=3.5u $ 20 ff
 
 * integrator: the ota charges cint; vint reaches the summing node through cr, which makes a
 * proportional path of 5 gm cr / cint (about 2.5 us with ch), and through a dc transconductor
@@ -97,6 +111,9 @@ xwbd bd vss cparasitic c=1f
 xwbl bl vss cparasitic c=1f
 xwbh bh vss cparasitic c=1f
 xwhb hitb vss cparasitic c=1f
+xwhd hd1 vss cparasitic c=3f
+xwhe hdb vss cparasitic c=1f
+xwht trigb vss cparasitic c=1f
 xwhn hnb vss cparasitic c=1f
 xwlb lookb vss cparasitic c=1f
 xwlo look vss cparasitic c=1f

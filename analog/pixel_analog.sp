@@ -8,7 +8,7 @@ xbias vdda vss pd fe_reset vbn vbnc vbp vbn_dac vrf bias
 * sh_yg and sh_y, blr_in and shaped) that the benches join, or break to measure the loop gain
 xcsa vdda vss pd csa_reset vbn vbnc vrf in gate inj csa_out csa_x csa_xg csa
 xshaper vdda vss vbp csa_out sum sumg top out out shaped sh_y sh_yg shaper
-xblr vdda vss pd vbn_dac preset hit_l blr_in vbl sum top out blr
+xblr vdda vss pd vbn vbn_dac preset hit_l blr_in vbl sum top out blr
 xcompl vdda vss pd vbn vbp shaped vthl finl fthl hit_l comparator
 xcomph vdda vss pd vbn vbp shaped vthh finh fthh hit_h comparator
 xtriml vdda vss vbn_dac tl0 tl1 tl2 tl3 finl fthl trim_dac

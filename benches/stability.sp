@@ -7,8 +7,8 @@ stability: loop gains by double injection at each loop's pair of ports, about th
 vdda vdda 0 dc {vdd} pwl(0 0 1u {vdd})
 vddd vddd 0 dc {vdd} pwl(0 0 1u {vdd})
 vfe fe_reset_in 0 dc 0 pwl(0 0 1u {vdd} 3u {vdd} 3.001u 0)
-vcr csa_reset_in 0 dc 0 pwl(0 0 1u {vdd} 4.5u {vdd} 4.501u 0)
-vps preset_in 0 dc 0 pwl(0 0 1u {vdd} 6u {vdd} 6.001u 0)
+vcr csa_reset_in 0 dc 0 pwl(0 0 1u {vdd} 6u {vdd} 6.001u 0)
+vps preset_in 0 dc 0 pwl(0 0 1u {vdd} 4.5u {vdd} 4.501u 0)
 xbfe fe_reset fe_reset_in vddd vss sg13g2_buf_1
 xbcr csa_reset csa_reset_in vddd vss sg13g2_buf_1
 xbps preset preset_in vddd vss sg13g2_buf_1
@@ -86,7 +86,7 @@ else
   wrdata wake.txt allv
   let hold = v(xpixel.xblr.vint)[length(time) - 1] - v(xpixel.xblr.oa)[length(time) - 1]
   set hold_offset = "$&hold"
-  shell python3 $ROOT/benches/post_stability.py nodesets wake.txt ac.cir xpixel.xblr.qa
+  shell python3 $ROOT/benches/post_stability.py nodesets wake.txt ac.cir xpixel.xblr.qa xpixel.xblr.qb xpixel.xblr.qn
   set stability_ac
   source ac.cir
 end
