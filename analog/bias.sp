@@ -1,4 +1,4 @@
-.subckt bias vdda vss pd precharge vbn vbnc vbp vbn_dac vrf
+.subckt bias vdda vss pd precharge vbn vbnc vbp vbn_dac vbn_dach vrf
 * an nmos at vgs = 0 leaks about 2 na at ff and 70 c whatever its length, so every
 * path that is off in power-down is broken by an off pmos or a gate below its source
 
@@ -47,6 +47,12 @@ xpd3 d3 vbp d2 vdda sg13_lv_pmos w=0.5u l=4u $ five units in series, 20 na
 xpd4 d4 vbp d3 vdda sg13_lv_pmos w=0.5u l=4u $ five units in series, 20 na
 xpd5 vbn_dac vbp d4 vdda sg13_lv_pmos w=0.5u l=4u $ five units in series, 20 na
 xnd vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.5u l=8u ng=10 $ ten dac units at 2 na
+xph1 h1 vbp vdda vdda sg13_lv_pmos w=0.5u l=4u $ five units in series, 20 na
+xph2 h2 vbp h1 vdda sg13_lv_pmos w=0.5u l=4u $ five units in series, 20 na
+xph3 h3 vbp h2 vdda sg13_lv_pmos w=0.5u l=4u $ five units in series, 20 na
+xph4 h4 vbp h3 vdda sg13_lv_pmos w=0.5u l=4u $ five units in series, 20 na
+xph5 vbn_dach vbp h4 vdda sg13_lv_pmos w=0.5u l=4u $ five units in series, 20 na
+xndh vbn_dach vbn_dach vss vss sg13_lv_nmos w=0.75u l=8u ng=5 $ five dac units at 4 na, for the upper trim dac's twice larger step
 
 * power-down clamps
 xcnb nb pd vss vss sg13_lv_nmos w=0.3u l=0.5u $ clamp
@@ -56,6 +62,7 @@ xcvbn vbn pd vss vss sg13_lv_nmos w=0.3u l=0.5u $ clamp
 xcvbnc vbnc pd vss vss sg13_lv_nmos w=0.3u l=0.5u $ clamp
 xcvbp vbp pdb vdda vdda sg13_lv_pmos w=0.3u l=0.5u $ clamp
 xcdac vbn_dac pd vss vss sg13_lv_nmos w=0.3u l=0.5u $ clamp
+xcdach vbn_dach pd vss vss sg13_lv_nmos w=0.3u l=0.5u $ clamp
 
 * wake phase, wk high for about 0.8 us at tt after the fall of pd
 xdly dly vbp vdda vdda sg13_lv_pmos w=0.5u l=4u $ vbp unit charges dly
@@ -81,9 +88,12 @@ xps2 rz pb s1 vdda sg13_lv_pmos w=0.5u l=3.7u $ two in series, about 52 na, trim
 xnzc rz rz rs vss sg13_lv_nmos w=1.65u l=8u ng=11 $ cascode diode, same fingers as xns
 xns rs rs vss vss sg13_lv_nmos w=1.65u l=8u ng=11 $ eleven fingers at 4.7 na
 
-* input replica
-xin din inr vdda vdda sg13_lv_pmos w=0.5u l=0.5u $ one finger of the input device
-xinsw inr pd din vdda sg13_lv_pmos w=0.5u l=1u $ cuts the finger in power-down
+* input replica, four fingers of the input device at its density, for a quarter of one
+* finger's mismatch in rf
+xin din inr vdda vdda sg13_lv_pmos w=2u l=0.5u ng=4 $ four fingers of the input device
+xinsw inr pd din vdda sg13_lv_pmos w=2u l=1u ng=2 $ cuts the fingers in power-down
+xinf1 inr nbc inf vss sg13_lv_nmos w=1.5u l=1u ng=3 $ three vbnc units
+xinf2 inf nb vss vss sg13_lv_nmos w=1.5u l=4u ng=3 $ three vbn units, 300 na with the steered 100 na below
 xinpd inr pd vss vss sg13_lv_nmos w=0.15u l=0.5u $ clamp
 
 * rf replica; in power-down nothing drives vrf

@@ -54,16 +54,14 @@ xk6 lookb look vss vss sg13_lv_nmos w=0.15u l=0.13u $ inverter
 * preamp, gain about 5, which clips the drive at about 15 mv of error; its output pole near
 * 0.3 us delays the edge of a pulse past the start of the hold. its tail sits on vbn, because
 * more gate area on vbn_dac made that line settle in 10 us at slow
-xp1 pa shaped pt vss sg13_lv_nmos w=2u l=2u $ 12 na, weak inversion, 4 um2 for about 2 mv of offset
-xp2 pb vbl pt vss sg13_lv_nmos w=2u l=2u $ matched to xp1
+xp1 pa shaped pt vss sg13_lv_nmos w=2u l=4u $ 12 na, weak inversion, 8 um2 against offset, which moves both thresholds, and no more gate on shaped
+xp2 pb vbl pt vss sg13_lv_nmos w=2u l=4u $ matched to xp1
 xp3 pt vbn pt2 vss sg13_lv_nmos w=0.5u l=8u $ four vbn units in series, 25 na
 xp8 pt2 vbn nt vss sg13_lv_nmos w=0.5u l=8u $ in series
-xp4 pa pa vdda vdda sg13_lv_pmos w=1.5u l=2u ng=3 $ diode, 3 fingers
-xp5 pb pb vdda vdda sg13_lv_pmos w=1.5u l=2u ng=3 $ diode, 3 fingers
-xp6 pa pb vdda vdda sg13_lv_pmos w=1u l=2u ng=2 $ cross-coupled, 2 of 3 fingers: gain (1+2/3)/(1-2/3) = 5
-xp7 pb pa vdda vdda sg13_lv_pmos w=1u l=2u ng=2 $ cross-coupled
-xcpa pa vdda cap_cmim w=3.5u l=3.5u $ 20 ff
-xcpb pb vdda cap_cmim w=3.5u l=3.5u $ 20 ff
+xp4 pa pa vdda vdda sg13_lv_pmos w=3u l=4u ng=3 $ diode, 3 fingers, 12 um2
+xp5 pb pb vdda vdda sg13_lv_pmos w=3u l=4u ng=3 $ diode, 3 fingers
+xp6 pa pb vdda vdda sg13_lv_pmos w=2u l=4u ng=2 $ cross-coupled, 2 of 3 fingers: gain (1+2/3)/(1-2/3) = 5
+xp7 pb pa vdda vdda sg13_lv_pmos w=2u l=4u ng=2 $ cross-coupled
 
 * integrator: the ota charges cint; vint reaches the summing node through cr, which makes a
 * proportional path of 5 gm cr / cint (about 2.5 us with ch), and through a dc transconductor

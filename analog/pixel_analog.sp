@@ -3,7 +3,7 @@
 * wake order: fe_reset ends the rf gate precharge, preset then releases the shaper and the
 * restorer while the charge amplifier is still held in reset, so that the shaper's release cannot
 * disturb it, and csa_reset releases the charge amplifier last; the restorer clears its small dc step
-xbias vdda vss pd fe_reset vbn vbnc vbp vbn_dac vrf bias
+xbias vdda vss pd fe_reset vbn vbnc vbp vbn_dac vbn_dach vrf bias
 * each loop closes through a pair of ports (gate and in, csa_x and csa_xg, sumg and sum,
 * sh_yg and sh_y, blr_in and shaped) that the benches join, or break to measure the loop gain
 xcsa vdda vss pd csa_reset vbn vbnc vrf in gate inj csa_out csa_x csa_xg csa
@@ -12,7 +12,7 @@ xblr vdda vss pd vbn vbn_dac preset hit_l blr_in vbl sum top out blr
 xcompl vdda vss pd vbn vbp shaped vthl finl fthl hit_l comparator
 xcomph vdda vss pd vbn vbp shaped vthh finh fthh hit_h comparator
 xtriml vdda vss vbn_dac tl0 tl1 tl2 tl3 finl fthl trim_dac
-xtrimh vdda vss vbn_dac th0 th1 th2 th3 finh fthh trim_dac
+xtrimh vdda vss vbn_dach th0 th1 th2 th3 finh fthh trim_dac
 
 * estimated wire loads
 xw1 in vss cparasitic c=6f
@@ -35,6 +35,7 @@ xw17 vbn vss cparasitic c=15f
 xw18 vbnc vss cparasitic c=10f
 xw19 vbp vss cparasitic c=15f
 xw20 vbn_dac vss cparasitic c=15f
+xw34 vbn_dach vss cparasitic c=10f
 xw21 vrf vss cparasitic c=3f
 xw22 pd vss cparasitic c=10f
 xw23 fe_reset vss cparasitic c=8f

@@ -7,8 +7,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "measure
 from pixelmeas import settle, table  # noqa: E402
 
 RELEASE = 5e-6
-# the restorer's slowest pole is near 10 us, so the final value is taken 100 us after release
-SPAN = 100e-6
+# the restorer's slowest pole is near 30 us at slow, so the final value is taken 150 us after release
+SPAN = 150e-6
 FLAT = 0.2e-3
 BAND = 2e-3
 HALF = 0.6
