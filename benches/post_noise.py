@@ -7,7 +7,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "measure
 from pixelmeas import noise, pulse, table  # noqa: E402
 
 CHARGE = 100
-START = 5e-6
+START = 20e-6
 
 
 def main():
@@ -24,6 +24,8 @@ def main():
     print(f"gain_uv_per_e = {gain * 1e6:.4f}")
     print(f"noise_uv = {rms * 1e6:.3f}")
     print(f"enc_e = {noise.enc(frequency, density, gain):.2f}")
+    for block, share in sorted(noise.shares(folder / "contributions.txt").items()):
+        print(f"share_{block.lstrip('x')}_pct = {share:.2f}")
 
 
 if __name__ == "__main__":

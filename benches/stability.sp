@@ -78,7 +78,7 @@ if $?stability_ac
     end
   end
 else
-  tran 10n 20u 19.9u 50n
+  tran 2n 20u 19.5u 10n
   if $sim_status <> 0
     echo "Error: stability: the wake transient failed"
     quit 1

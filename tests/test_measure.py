@@ -1,9 +1,13 @@
 import cmath
 import math
+import pathlib
 
 import pytest
 
 from pixelmeas import count, loop, noise, pulse, settle, table
+
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def write(path, text):
@@ -146,6 +150,28 @@ def test_serial_fails_on_too_few_edges():
 
 
 # noise
+
+def test_noise_shares_sum_device_totals_by_block():
+    found = noise.shares(CASES / "noise/summary.txt")
+    assert found["xcsa"] == pytest.approx(56.25)
+    assert found["xbias"] == pytest.approx(25.0)
+    assert found["xblr"] == pytest.approx(6.25)
+    assert found["bench"] == pytest.approx(12.5)
+
+
+@pytest.mark.parametrize("change", [
+    ("onoise_total = 4.0000000000e-03", "onoise_total = 8.0000000000e-03"),
+    ("onoise_total = 4.0000000000e-03\n", ""),
+    ("nsg13_hv_pmos_idid = 1.0000000000e-03", "nsg13_hv_pmos_idid = nan"),
+    ("nsg13_hv_pmos_idid = 1.0000000000e-03", "nsg13_hv_pmos_idid = 3.0000000000e-03"),
+])
+def test_noise_shares_refuse_a_summary_that_does_not_add_up(tmp_path, change):
+    text = (CASES / "noise/summary.txt").read_text().replace(*change)
+    with pytest.raises(ValueError):
+        noise.shares(write(tmp_path / "s.txt", text))
+    with pytest.raises(ValueError):
+        noise.shares(tmp_path / "none.txt")
+
 
 def test_enc_of_white_noise_over_a_known_band():
     frequency = [1e3 * k for k in range(1, 1001)]
