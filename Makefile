@@ -5,7 +5,7 @@ BENCH ?= count
 CORNER ?= tt
 CORNERS := tt ss ff
 
-.PHONY: all gmid sizing deps test sim count long signoff clean
+.PHONY: all gmid sizing deps test sim count long crossings signoff clean
 
 all: gmid logic layout
 
@@ -35,7 +35,23 @@ count:
 
 # the long co-simulated runs, held at typical in the sign-off, at the other corners
 long: all
-	$(SIGNOFF) sim $(CONFIG) early rate --corner slow,fast
+	$(SIGNOFF) sim $(CONFIG) early --corner slow,fast
+
+# each block's shortest bench, and the count, at the corners between the sign-off's own; the
+# figures go to build/crossings, one file a run, and its table; a run that fails is listed so
+CROSSING_CORNERS := ss_cold_low ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := startup pulse noise wake stability dac count
+
+crossings: $(CROSSING_CORNERS:%=crossing-%)
+	$(PYTHON) crossings/table.py build/crossings > build/crossings/table.txt
+	cat build/crossings/table.txt
+
+crossing-%: all
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $* --out build/signoff/crossing_$${bench}_$* \
+			> build/crossings/$${bench}_$*.txt 2>&1 || echo "crossing: $$bench at $* failed"; \
+	done
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -6,18 +6,17 @@
 xbias vdda vss pd fe_reset vbn vbnc vbp vbn_dac vbn_dach vrf bias
 * each loop closes through a pair of ports (gate and in, csa_x and csa_xg, sumg and sum,
 * sh_yg and sh_y, blr_in and shaped) that the benches join, or break to measure the loop gain
-xcsa vdda vss pd csa_reset vbn vbnc vrf in gate inj csa_out csa_x csa_xg csa
-xshaper vdda vss vbp csa_out sum sumg top out out shaped sh_y sh_yg shaper
+xcore vdda vss pd csa_reset vbn vbnc vbp vrf in gate inj csa_out csa_x csa_xg sum sumg top out out shaped
++ sh_y sh_yg core
 xblr vdda vss pd vbn vbn_dac preset hit_l blr_in vbl sum top out blr
 xcompl vdda vss pd vbn vbp shaped vthl finl fthl hit_l comparator
 xcomph vdda vss pd vbn vbp shaped vthh finh fthh hit_h comparator
 xtriml vdda vss vbn_dac tl0 tl1 tl2 tl3 finl fthl trim_dac
 xtrimh vdda vss vbn_dach th0 th1 th2 th3 finh fthh trim_dac
 
-* estimated wire loads
+* estimated wire loads outside the drawn core
 xw1 in vss cparasitic c=6f
 xw2 inj vss cparasitic c=3f
-xw3 csa_out vss cparasitic c=3f
 xw4 sum vss cparasitic c=1f
 xw5 top vss cparasitic c=1f
 xw6 out vss cparasitic c=2f

@@ -5,7 +5,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "measure"))
-from pixelmeas import count, table  # noqa: E402
+from pixelmeas import count, table, train  # noqa: E402
 
 HALF = 0.6
 SPACING = 3e-6
@@ -14,11 +14,9 @@ PULSES = 8
 TRAINS = {700: (45e-6, 0), 2220: (69e-6, PULSES), 4400: (93e-6, 0)}
 QUIET = (40e-6, 44.9e-6)
 CALIBRATION = (14e-6, 14.9e-6, 1400)
-# the baseline of a train: shaped between its last five pulses, from 1.6 us after each pulse, when
-# the pulse and the hold after it are over, to just before the next, against vbl; the input
-# noise (about 4 mv rms) leaves about 25 e of scatter in this mean
-GAP = (1.6e-6, 2.95e-6)
-LAST = 5
+# the baseline that the last three pulses of a train meet, with the noise on: about 70 e of
+# scatter, so the shift bench measures it without noise for its row
+LAST = 3
 
 
 def figures(columns):
@@ -42,14 +40,12 @@ def figures(columns):
     missed = 0
     for charge, (first, expected) in TRAINS.items():
         last = first + (PULSES - 1) * SPACING
-        starts = [first + k * SPACING for k in range(PULSES - LAST, PULSES)]
-        baseline = sum(table.mean(t, shaped, start + GAP[0], start + GAP[1]) for start in starts) / LAST
-        result[f"shift_{charge}_e"] = (baseline - vbl) / gain
+        met = train.baseline_met(t, shaped, train.last_starts(first, SPACING, PULSES, LAST))
+        result[f"noisy_shift_{charge}_e"] = (met - vbl) / gain
         counted = count.word(bits, last + SPACING - 0.1e-6, HALF) - count.word(bits, first - 0.1e-6, HALF)
         result[f"counted_{charge}"] = counted
         missed += abs(counted - expected)
     result["missed"] = missed
-    result["shift_e"] = max(abs(result["shift_2220_e"]), abs(result["shift_4400_e"]))
     return result
 
 

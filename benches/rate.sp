@@ -11,10 +11,12 @@ rclk clk_src clk 1k
 vread read_src 0 0
 rread read_src read 1k
 
-* input noise from 39 us: a seeded white current of 0.2 na per 50 ns sample, 4e-27 a2/hz up to
-* well past the shaping band, about 160 e at shaped, which the post prints (bench instrument)
+* input noise from 39 us: a seeded white current of 0.36 na per 50 ns sample, 1.3e-26 a2/hz up
+* to well past the shaping band, about 140 e at shaped as in the noise bench; the post prints
+* what it gives (bench instrument). the shift bench measures the same trains without noise
 vnz nz 0 trrandom(2 50n 39u 1 0)
-bnz vss in i = 0.2n * v(nz)
+bnz vss in i = 0.36n * v(nz)
+
 
 * quiet from 39 us to 45 us, then 8 pulses each of 700, 2,220 and 4,400 e
 i700 vss in pulse(0 {700*q_e/10n} 45u 0.1n 0.1n 9.9n 3u 8)

@@ -4,7 +4,7 @@ import pathlib
 
 import pytest
 
-from pixelmeas import count, loop, noise, pulse, settle, table
+from pixelmeas import count, loop, noise, pulse, settle, table, train
 
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -295,3 +295,24 @@ def test_read_point_refuses_garbled_input(tmp_path, text):
         loop.read_point(write(tmp_path / "op.txt", text))
     with pytest.raises(table.TableError):
         loop.read_point(tmp_path / "none.txt")
+
+
+def test_baseline_met_averages_the_windows_before_each_start():
+    t = [k * 0.1e-6 for k in range(61)]
+    v = [0.65 + (0.01 if 1.0e-6 <= x < 2.0e-6 else 0.0) + (0.004 if x >= 4.0e-6 else 0.0) for x in t]
+    assert train.baseline_met(t, v, [3e-6]) == pytest.approx(0.65)
+    assert train.baseline_met(t, v, [3e-6, 6e-6]) == pytest.approx(0.652)
+    assert train.baseline_met(t, v, [6e-6, 3e-6]) == pytest.approx(0.652)
+    assert train.baseline_met(t, v, [2e-6]) == pytest.approx(0.66, abs=1e-9)
+    with pytest.raises(ValueError):
+        train.baseline_met(t, v, [])
+    with pytest.raises(ValueError):
+        train.baseline_met(t, v, [3e-6], before=(0.02e-6, 0.2e-6))
+    with pytest.raises(table.TableError):
+        train.baseline_met(t, v, [0.1e-6])
+
+
+def test_last_starts_of_a_train():
+    assert train.last_starts(10e-6, 3e-6, 8, 3) == pytest.approx([25e-6, 28e-6, 31e-6])
+    with pytest.raises(ValueError):
+        train.last_starts(10e-6, 3e-6, 8, 9)
