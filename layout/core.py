@@ -104,6 +104,7 @@ class Layout:
     def __init__(self):
         self.cell = gdstk.Cell("core")
         self.tracks = []
+        self.labels = {}
 
     def box(self, layer, x0, y0, x1, y1):
         number, datatype = LAYERS[layer]
@@ -122,13 +123,20 @@ class Layout:
         self.square(cut, x, y, 0.095)
         self.square(upper, x, y, pad)
 
-    def stack(self, x, y):
+    def stack(self, x, y, bottom="m1", top="m5"):
         metals = ["m1", "m2", "m3", "m4", "m5"]
-        for index, cut in enumerate(["v1", "v2", "v3", "v4"]):
-            self.via(metals[index], cut, metals[index + 1], x, y, 0.2)
+        cuts = ["v1", "v2", "v3", "v4"]
+        for index in range(metals.index(bottom), metals.index(top)):
+            self.via(metals[index], cuts[index], metals[index + 1], x, y, 0.2)
+
+    def landing(self, x, y):
+        """a topvia1 from metal5 up to topmetal1"""
+        self.square("m5", x, y, 0.31)
+        self.square("tv1", x, y, 0.21)
+        self.square("tm1", x, y, 0.82)
 
     def track(self, net, layer, y, xs, width=0.3):
-        self.tracks.append({"net": net, "layer": layer, "y": y, "xs": list(xs), "width": width})
+        self.tracks.append({"net": net, "layer": layer, "y": y, "xs": list(xs), "width": width, "joins": []})
         return self.tracks[-1]
 
     def label(self, net, layer, x, y):
@@ -155,8 +163,11 @@ class Device:
         self.fingers = sorted(set(boxes.get(LAYERS["poly"], [])))
 
 
-def place_row(lay, devices, y0, items, above, below, tap_net, tap_cells, kind):
-    """items: (cell, strip nets, gate net or None for a dummy tied to its strips)"""
+def place_row(lay, devices, y0, items, above, below, tap_net, tap_cell, kind, down=()):
+    """items: (cell, strip nets, gate net or None for a dummy tied to its strips), a strip net as
+    (net, shift) to move its riser aside, a gate as (net, "left" or "right") to take it from that end;
+    above and below: the tracks, nearest the row first, each a net, (net, x0, x1) for a shield or None for a gap;
+    a strip on a net in down goes to its track below the row; net/tag names one of two tracks of a net"""
     x = 0.0
     placed = []
     for name, nets, gate in items:
@@ -167,25 +178,40 @@ def place_row(lay, devices, y0, items, above, below, tap_net, tap_cells, kind):
         x += device.width + GAP
     width = x - GAP
     top = y0 + max(d.top for _, d, _, _ in placed)
-    above_y = {net: top + 0.5 + index * PITCH for index, net in enumerate(above)}
-    below_y = {net: y0 - 1.09 - index * PITCH for index, net in enumerate(below)}
-    tap_y = top + 0.5 + (len(above) - 1) * PITCH + 0.4
-    rail_y = tap_y + 0.5
     tracks = {}
 
-    def attach(net, y, x):
-        if net not in tracks:
-            tracks[net] = {}
-        if y not in tracks[net]:
-            tracks[net][y] = lay.track(net, "m2", y, [x])
+    def slots(entries, first, step, side):
+        ys = {}
+        for index, entry in enumerate(entries):
+            y = first + index * step
+            if entry is None:
+                continue
+            if isinstance(entry, tuple):
+                net, x0, x1 = entry
+                tracks[f"{net}/{side}{index}"] = lay.track(net, "m2", y, [x0, x1])
+            else:
+                ys[entry] = y
+        return ys
+
+    above_y = slots(above, top + 0.5, PITCH, "above")
+    below_y = slots(below, y0 - 1.09, -PITCH, "below")
+    tap_y = top + 0.5 + (len(above) - 1) * PITCH + 0.4
+    rail_y = tap_y + 0.5
+
+    def attach(key, y, x):
+        if y == below_y.get(key):
+            key = f"{key}/below"
+        if key not in tracks:
+            tracks[key] = lay.track(key.split("/")[0], "m2", y, [x])
         else:
-            tracks[net][y]["xs"].append(x)
+            tracks[key]["xs"].append(x)
 
     # the pcells' own pSD leaves notches between neighbours
     if kind == "ntap":
         lay.box("psd", -0.18, y0 - 0.3, width + 0.18, top + 0.3)
 
     # gates
+    bars = []
     for x0, device, nets, gate in placed:
         bar_top = y0 - 0.30
         centers = []
@@ -203,66 +229,73 @@ def place_row(lay, devices, y0, items, above, below, tap_net, tap_cells, kind):
             sx = x0 + device.strips[0][0]
             lay.box("m1", sx - 0.08, bar[1], bar[2], bar[3])
             lay.box("m1", sx - 0.08, bar[1], sx + 0.08, y0 + device.strips[0][1])
+            bars.append((sx - 0.08, bar[2]))
             continue
         lay.box("m1", *bar)
+        bars.append((bar[0], bar[2]))
         cx = (bar[0] + bar[2]) / 2
+        if isinstance(gate, tuple):
+            gate, end = gate
+            cx = bar[0] + 0.13 if end == "left" else bar[2] - 0.13
         ty = below_y[gate]
         lay.box("m1", cx - 0.13, ty, cx + 0.13, bar[3])
         lay.via("m1", "v1", "m2", cx, ty)
         attach(gate, ty, cx)
 
     # sources and drains
+    strips = []
     for x0, device, nets, gate in placed:
-        for (sx, low, high), net in zip(device.strips, nets):
+        for (sx, low, high), key in zip(device.strips, nets):
             sx += x0
-            if net == tap_net:
+            if isinstance(key, tuple):
+                key, shift = key
+                lay.box("m1", min(sx, sx + shift) - 0.08, y0 + high - 0.26, max(sx, sx + shift) + 0.08, y0 + high - 0.1)
+                sx += shift
+            strips.append((sx, key))
+            if key == tap_net:
                 lay.box("m1", sx - 0.08, y0 + high - 0.1, sx + 0.08, tap_y + 0.5)
-                continue
-            ty = above_y[net]
-            lay.box("m1", sx - 0.08, y0 + high - 0.1, sx + 0.08, ty)
-            lay.via("m1", "v1", "m2", sx, ty)
-            attach(net, ty, sx)
+            elif key in down:
+                assert all(sx - 0.08 > b1 + 0.18 or sx + 0.08 < b0 - 0.18 for b0, b1 in bars), key
+                ty = below_y[key]
+                lay.box("m1", sx - 0.08, ty, sx + 0.08, y0 + low + 0.1)
+                lay.via("m1", "v1", "m2", sx, ty)
+                attach(key, ty, sx)
+            else:
+                ty = above_y[key]
+                lay.box("m1", sx - 0.08, y0 + high - 0.26, sx + 0.08, ty)
+                lay.via("m1", "v1", "m2", sx, ty)
+                attach(key, ty, sx)
 
     # tap and rail
-    tap = tap_cells[kind]
-    lay.place(tap, -0.3, tap_y)
+    lay.place(tap_cell, -0.3, tap_y)
     steps = max(int((width - 0.4) / 1.5), 1)
     for index in range(steps + 1):
         lay.square("v1", 0.2 + index * (width - 0.4) / steps, rail_y, 0.095)
-    lay.track(tap_net, "m2", rail_y, [0.0, width], width=0.6)
-    return {"width": width, "top": tap_y + 1.0, "tap_y": tap_y}
+    tracks["rail"] = lay.track(tap_net, "m2", rail_y, [0.0, width], width=0.6)
+    return {"y0": y0, "width": width, "top": tap_y + 1.0, "tap_y": tap_y, "tracks": tracks, "strips": strips}
 
 
-def place_cap(lay, cell, x, y, side, top, bottom, top_tracks, bottom_tracks):
-    """top and bottom: (net, "up" or "down"), the side of the row where the plate meets its track"""
-    lay.place(cell, x, y)
-    cx, cy = x + side / 2, y + side / 2
-    tracks = {"up": top_tracks, "down": bottom_tracks}
-    # top plate: topmetal1 to a metal5 landing beside the bottom plate, then metal5 to its track
-    net, way = top
-    track = tracks[way][net]
-    if way == "up":
-        landing = y + side + 1.4
-        low = min(y - 0.06, cy - 0.82) if side < 1.52 else cy
-        lay.box("tm1", cx - 0.82, low, cx + 0.82, landing + 0.65)
-        lay.box("m5", cx - 0.5, y + side + 0.9, cx + 0.5, track["y"] + 0.2)
-    else:
-        landing = y - 1.4
-        high = max(y + side + 0.06, cy + 0.82) if side < 1.52 else cy
-        lay.box("tm1", cx - 0.82, landing - 0.65, cx + 0.82, high)
-        lay.box("m5", cx - 0.5, track["y"] - 0.2, cx + 0.5, y - 0.9)
-    lay.square("tv1", cx, landing, 0.21)
-    lay.via("m4", "v4", "m5", cx, track["y"])
-    track["xs"].append(cx)
-    # bottom plate: a metal5 tab to its track
-    net, way = bottom
-    track = tracks[way][net]
-    if way == "up":
-        lay.box("m5", cx - 0.5, y + side + 0.6, cx + 0.5, track["y"] + 0.2)
-    else:
-        lay.box("m5", cx - 0.5, track["y"] - 0.2, cx + 0.5, y - 0.6)
-    lay.via("m4", "v4", "m5", cx, track["y"])
-    track["xs"].append(cx)
+def column(lay, tracks, x, ys=()):
+    """a metal3 column at x joined to each track"""
+    for t in tracks:
+        t["xs"].append(x)
+        t["joins"].append(x)
+    ys = [t["y"] for t in tracks] + list(ys)
+    lay.box("m3", x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
+
+
+def draw_tracks(lay):
+    for t in lay.tracks:
+        half = t["width"] / 2
+        left, right = min(t["xs"]) - 0.2, max(t["xs"]) + 0.2
+        if right - left < 0.6:
+            left, right = (left + right) / 2 - 0.3, (left + right) / 2 + 0.3
+        lay.box(t["layer"], left, t["y"] - half, right, t["y"] + half)
+        for x in t["joins"]:
+            if t["layer"] == "m2":
+                lay.via("m2", "v2", "m3", x, t["y"])
+            else:
+                lay.via("m3", "v3", "m4", x, t["y"])
 
 
 def main():
@@ -310,18 +343,25 @@ def main():
     def strips(name):
         return len(devices[name].strips)
 
+    # shaper mirror: a a b a a a a b a a; the b drains (gb) leave below the row, the a drains (out) above
+    assert SHAPER["m4"][3] == 8 and SHAPER["m5"][3] == 2, "the shaper mirror's pattern is 8 + 2 fingers"
+    shaper_pmos = [("shaper_mirror", ["vdda"] * 2, None)]
+    for index in range(10):
+        shaper_pmos.append(("shaper_mirror", ["vdda", "gb" if index in (2, 7) else "out"], "vbp"))
+    shaper_pmos.append(("shaper_mirror", ["vdda"] * 2, None))
+
     # csa sinks on vbn: 4 rows of 8 fingers, the two of the booster's source (xm4) on the diagonal
     assert CSA["m4"][3] == 2 and CSA["m6"][3] == 30, "the csa mirror's pattern is 30 + 2 fingers"
     mirror = []
     for row in range(4):
         items = [("csa_mirror", ["vss"] * 2, None)]
-        for column in range(8):
-            booster = (row, column) in ((1, 3), (2, 4))
+        for column_index in range(8):
+            booster = (row, column_index) in ((1, 3), (2, 4))
             items.append(("csa_mirror", ["ns", "g2" if booster else "nc"], "vbn"))
         items.append(("csa_mirror", ["vss"] * 2, None))
         mirror.append(items)
 
-    # reset inverters first, beside their columns
+    # reset inverters first, beside their columns; the shaper's booster drain joins the cascode's gate below
     nmos = [
         ("csa_reset_n", ["vss", "rstb"], "reset"),
         ("csa_dummy_drive_n", ["rstd", "vss"], "rstb"),
@@ -336,37 +376,36 @@ def main():
     ]
 
     # csa input halves round the cascode, booster halves outside them;
-    # the switch's dummy between the switch and rf keeps the strips on in together
+    # the switch's dummy between the switch and rf keeps the strips on in together,
+    # and csa_out/left takes the switch and rf past the input on a track of its own;
+    # the switch's drain rises clear of its source
     half = strips("csa_input")
     pmos = [
-        ("csa_switch", ["csa_out", "in"], "rstb"),
+        ("csa_switch", [("csa_out/left", -1.2), "in"], "rstb"),
         ("csa_switch_dummy", ["in", "in"], "rstd"),
-        ("csa_rf", ["in", "csa_out"], "vrf"),
+        ("csa_rf", ["in", "csa_out/left"], "vrf"),
         ("csa_reset_p", ["rstb", "vdda"], "reset"),
         ("csa_dummy_drive_p", ["rstd", "vdda"], "rstb"),
         ("csa_pd_p", ["pdb", "vdda"], "pd"),
         ("csa_input_dummy", ["vdda", "vdda"], None),
         ("csa_booster", alternate("vdda", "g2", strips("csa_booster")), "xg"),
-        ("csa_input", alternate("vdda", "x", half), "gate"),
+        ("csa_input", alternate("vdda", "x", half), ("gate", "right")),
         ("csa_cascode", alternate("x", "csa_out", strips("csa_cascode")), "g2"),
-        ("csa_input", alternate("vdda", "x", half)[::-1], "gate"),
+        ("csa_input", alternate("vdda", "x", half)[::-1], ("gate", "left")),
         ("csa_booster", alternate("vdda", "g2", strips("csa_booster")), "xg"),
         ("csa_input_dummy", ["vdda", "vdda"], None),
     ]
 
-    # shaper mirror: a a b a a a a b a a
-    assert SHAPER["m4"][3] == 8 and SHAPER["m5"][3] == 2, "the shaper mirror's pattern is 8 + 2 fingers"
-    shaper_pmos = [("shaper_mirror", ["vdda"] * 2, None)]
-    for index in range(10):
-        shaper_pmos.append(("shaper_mirror", ["vdda", "gb" if index in (2, 7) else "out"], "vbp"))
-    shaper_pmos.append(("shaper_mirror", ["vdda"] * 2, None))
-
-    row_specs = [(items, ["ns", "nc", "g2"], ["vbn"], "vss", "ptap") for items in mirror]
-    row_specs.append((nmos, ["csa_out", "nc", "ns", "pdb", "rstb", "y", "gb", "out", "rstd"],
-                      ["vbnc", "pdb", "pd", "reset", "rstb", "sumg", "yg", "gb"], "vss", "ptap"))
-    row_specs.append((pmos, ["in", "pdb", "csa_out", "rstb", "x", "g2", "rstd"],
-                      ["vrf", "rstb", "reset", "pd", "xg", "gate", "g2", "rstd"], "vdda", "ntap"))
-    row_specs.append((shaper_pmos, ["out", "gb"], ["vbp"], "vdda", "ntap"))
+    # rows from the bottom: the shaper mirror, the csa mirror, the nmos and the pmos row;
+    # ground tracks keep in, gate and csa_out away from their neighbours
+    row_specs = [(shaper_pmos, ["out"], ["vbp", ("vdda", 0.0, 63.0), "gb"], "vdda", "ntap", {"gb"})]
+    row_specs += [(items, ["ns", "nc", "g2"], ["vbn"], "vss", "ptap", set()) for items in mirror]
+    row_specs.append((nmos, ["csa_out", "nc", "ns", "pdb", "rstb", "rstd", "y", "out"],
+                      ["gb", "vbnc", "pdb", "pd", "reset", "rstb", "sumg", "yg"], "vss", "ptap", {"gb"}))
+    row_specs.append((pmos, ["in", None, ("vss", 0.0, 4.0), "csa_out/left", "rstb", "rstd", "pdb", "x", "g2",
+                             ("vss", 0.0, 44.0), "csa_out"],
+                      ["gate", None, ("vss", 37.6, 44.4), "xg", ("vss", 19.2, 41.3), "g2", "vrf", "rstb", "reset", "pd", "rstd"],
+                      "vdda", "ntap", set()))
 
     widths = [sum(devices[name].width for name, _, _ in items) + GAP * (len(items) - 1)
               for items, *_ in row_specs]
@@ -382,109 +421,182 @@ def main():
 
     # rows, bottom up, each with its gate tracks below and its drain tracks and tap above
     y = 0.0
-    nwell = []
-    for index, (items, above, below, rail, kind) in enumerate(row_specs):
+    rows = []
+    for index, (items, above, below, rail, kind, down) in enumerate(row_specs):
         y += 1.09 + (len(below) - 1) * PITCH
-        row = place_row(lay, devices, y, items, above, below, rail, {kind: tap_cells[f"tap{index}"]}, kind)
+        row = place_row(lay, devices, y, items, above, below, rail, tap_cells[f"tap{index}"], kind, down)
         if kind == "ntap":
-            nwell.append((y - 0.8, row["top"] + 0.5, row["width"]))
+            lay.box("nwell", -0.8, y - 0.8, row["width"] + 0.8, row["top"] + 0.5)
+        rows.append(row)
         y = row["tap_y"] + 1.4
-    lay.box("nwell", -0.8, min(n[0] for n in nwell), max(n[2] for n in nwell) + 0.8, max(n[1] for n in nwell))
+    shaper_row, nrow, prow = rows[0], rows[5], rows[6]
 
-    # capacitors and rp
-    bottom_nets = ["cfm", "csa_out", "inj", "sum", "out", "vss"]
-    base = y + 1.0
-    bottom = {net: lay.track(net, "m4", base + (len(bottom_nets) - 1 - index) * PITCH, [])
-              for index, net in enumerate(bottom_nets)}
-    cap_y = base + len(bottom_nets) * PITCH + 0.8 + 0.6
+    # the guards under the input's gate track and between xg and g2 drop to the nmos rail
+    nrail = nrow["tracks"]["rail"]
+    for key in ("vss/below2", "vss/below4"):
+        guard = prow["tracks"][key]
+        guard["spine"] = False
+        column(lay, [guard, nrail], max(guard["xs"]))
+
+    # shaper nets on the right, out and gb apart with ground between
+    gb_x = max(shaper_row["width"], nrow["width"]) + 1.0
+    shield_x, out_x = gb_x + 0.7, gb_x + 1.4
+    column(lay, [shaper_row["tracks"]["gb/below"], nrow["tracks"]["gb/below"]], gb_x)
+    low_out = shaper_row["tracks"]["out"]
+    column(lay, [nrow["tracks"]["out"]], out_x, [low_out["y"]])
+    # the lower out track passes under gb's column on metal1
+    jump = (gb_x - 0.5, gb_x + 0.5)
+    low_out["xs"].append(jump[0])
+    lay.via("m1", "v1", "m2", jump[0], low_out["y"])
+    lay.box("m1", jump[0] - 0.145, low_out["y"] - 0.145, jump[1] + 0.145, low_out["y"] + 0.145)
+    lay.via("m1", "v1", "m2", jump[1], low_out["y"])
+    beyond = lay.track("out", "m2", low_out["y"], [jump[1]])
+    lay.via("m2", "v2", "m3", out_x, low_out["y"])
+    column(lay, [nrow["tracks"]["rail"]], shield_x, [low_out["y"] + 0.6])
+
+    # the shaper booster's cap left of gb's column, its ground plate tied to a mirror rail
+    sb_x = gb_x - 1.51 - CAPS["shaper_cb"] - 0.6
+    rail = rows[2]["tracks"]["rail"]
+    sb_y = rail["y"] - 1.5
+    lay.place(cells["shaper_cb"], sb_x, sb_y)
+    rail["xs"].append(sb_x - 0.3)
+    lay.stack(sb_x - 0.3, rail["y"], "m2")
+    gb_y = sb_y + CAPS["shaper_cb"] / 2
+    lay.box("tm1", sb_x + 1.0, gb_y - 0.82, gb_x - 0.9, gb_y + 0.82)
+    lay.landing(gb_x - 0.9, gb_y)
+    lay.via("m4", "v4", "m5", gb_x - 0.9, gb_y, 0.2)
+    lay.box("m4", gb_x - 1.1, gb_y - 0.2, gb_x + 0.2, gb_y + 0.2)
+    lay.via("m3", "v3", "m4", gb_x, gb_y, 0.2)
+
+    # rp beside the out column, cp at its far end, cl beside cp, both plates tied to the nmos rail
     rp_cell = cells["rp"]
-    rp_height = rp_cell.bounding_box()[1][1] - rp_cell.bounding_box()[0][1]
-
-    def top_tracks(nets, height):
-        return {net: lay.track(net, "m4", cap_y + height + 2.5 + index * PITCH, [])
-                for index, net in enumerate(nets)}
-
-    # cf and cinj units, with a dummy at each end; cf4 turns round so that the series node stays short
-    array_top = top_tracks(["in", "vss", "csa_out"], UNIT)
-    x = 1.0
-    array = [(("vss", "up"), ("vss", "down")),
-             (("in", "up"), ("csa_out", "down")),
-             (("in", "up"), ("cfm", "down")),
-             (("in", "up"), ("inj", "down")),
-             (("cfm", "down"), ("csa_out", "up")),
-             (("in", "up"), ("csa_out", "down")),
-             (("vss", "up"), ("vss", "down"))]
-    for top, bottom_plate in array:
-        place_cap(lay, cells["cap_unit"], x, cap_y, UNIT, top, bottom_plate, array_top, bottom)
-        x += 3.4
-    x += 2.0 - 3.4 + UNIT
-
-    singles_top = top_tracks(["g2", "csa_out", "top", "gb", "cl", "shaped"], max(max(CAPS.values()), rp_height))
-    singles = [("csa_cb", "g2", "vss"), ("cc", "csa_out", "sum"), ("ch", "top", "sum"),
-               ("shaper_cb", "gb", "vss"), ("cl", "cl", "vss"), ("cp", "shaped", "vss")]
-    for name, top_net, bottom_net in singles:
-        place_cap(lay, cells[name], x, cap_y, CAPS[name], (top_net, "up"), (bottom_net, "down"),
-                  singles_top, bottom)
-        x += CAPS[name] + 2.0
-
-    rx = x + 0.4
-    lay.place(rp_cell, rx, cap_y)
     ends = sorted(((p.bounding_box() for p in rp_cell.polygons if (p.layer, p.datatype) == LAYERS["m1"])),
                   key=lambda b: b[0][1])
     (bx0, by0), (bx1, by1) = ends[0]
     (tx0, ty0), (tx1, ty1) = ends[-1]
-    low_x, low_y = rx + (bx0 + bx1) / 2, cap_y + by0 - 0.35
-    lay.box("m1", rx + bx0, low_y - 0.25, rx + bx1, cap_y + by1)
-    lay.stack(low_x, low_y)
-    lay.box("m5", low_x - 0.3, bottom["out"]["y"] - 0.2, low_x + 0.3, low_y + 0.2)
-    lay.via("m4", "v4", "m5", low_x, bottom["out"]["y"])
-    bottom["out"]["xs"].append(low_x)
-    high_x, high_y = rx + (tx0 + tx1) / 2, cap_y + ty1 + 0.35
-    lay.box("m1", rx + tx0, cap_y + ty0, rx + tx1, high_y + 0.25)
+    rx, ry = out_x + 1.5, low_out["y"] + 0.81
+    lay.place(rp_cell, rx, ry)
+    low_x = rx + (bx0 + bx1) / 2
+    lay.box("m1", rx + bx0, low_out["y"] - 0.145, rx + bx1, ry + by1)
+    lay.via("m1", "v1", "m2", low_x, low_out["y"])
+    beyond["xs"].append(low_x)
+    high_x, high_y = rx + (tx0 + tx1) / 2, ry + ty1 + 0.35
+    lay.box("m1", rx + tx0, ry + ty0, rx + tx1, high_y + 0.25)
     lay.stack(high_x, high_y)
-    lay.box("m5", high_x - 0.3, high_y - 0.2, high_x + 0.3, singles_top["shaped"]["y"] + 0.2)
-    lay.via("m4", "v4", "m5", high_x, singles_top["shaped"]["y"])
-    singles_top["shaped"]["xs"].append(high_x)
+    cp_x, cp_y = high_x - 4.7, high_y + 1.21
+    lay.place(cells["cp"], cp_x, cp_y)
+    lay.box("tm1", high_x - 0.82, high_y, high_x + 0.82, cp_y + 1.0)
+    lay.landing(high_x, high_y)
+    cl_x, cl_y = cp_x - 0.9 - CAPS["cl"] - 0.6, cp_y
+    lay.place(cells["cl"], cl_x, cl_y)
+    lay.box("m5", cl_x + CAPS["cl"], cp_y + 2.0, cp_x - 0.6, cp_y + 3.0)
+    cl_tie = cl_x + CAPS["cl"] / 2
+    lay.box("m5", cl_tie - 0.3, cl_y + CAPS["cl"], cl_tie + 0.3, nrail["y"] + 0.2)
+    lay.stack(cl_tie, nrail["y"], "m2")
+    nrail["xs"].append(cl_tie)
+    lay.labels["cl"] = ("tm1", cl_x + CAPS["cl"] / 2, cl_y + CAPS["cl"] / 2)
+    lay.labels["shaped"] = ("tm1", cp_x + CAPS["cp"] / 2, cp_y + CAPS["cp"] / 2)
 
-    # spine: one metal3 column for each net with more than one track
-    used = [t for t in lay.tracks if t["xs"]]
-    nets = []
-    for t in used:
-        if t["net"] not in nets:
-            nets.append(t["net"])
-    # the input's column sits nearest the rows, with ground beside it
-    nets.sort(key=lambda net: {"in": 0, "vss": 1}.get(net, 2))
-    columns = {}
-    for net in nets:
-        if sum(1 for t in used if t["net"] == net) > 1:
-            columns[net] = -1.2 - len(columns) * 0.7
-    for t in used:
-        xs = list(t["xs"])
-        if t["net"] in columns:
-            xs.append(columns[t["net"]])
-        half = t["width"] / 2
-        left, right = min(xs) - 0.2, max(xs) + 0.2
-        if right - left < 0.6:
-            left, right = (left + right) / 2 - 0.3, (left + right) / 2 + 0.3
-        lay.box(t["layer"], left, t["y"] - half, right, t["y"] + half)
-        if t["net"] in columns:
-            cut = "v2" if t["layer"] == "m2" else "v3"
-            lay.via(t["layer"], cut, "m3", columns[t["net"]], t["y"])
-    for net, cx in columns.items():
-        ys = [t["y"] for t in used if t["net"] == net]
-        lay.box("m3", cx - 0.15, min(ys) - 0.2, cx + 0.15, max(ys) + 0.2)
+    # cf and cinj above the input switch: in's four top plates are one topmetal1 plate that in
+    # reaches from below and that ends over cf2; cf4 sits a row higher on a csa_out plate of its
+    # own, joined by a neck, and its top plate lands on cfm's plate
+    ptracks = prow["tracks"]
+    in_track, co_track, ground = ptracks["in"], ptracks["csa_out"], ptracks["vss/above9"]
+    in_x = sum(x for x, key in prow["strips"] if key == "in") / 4
+    # ground between the switch's drain and source risers
+    guard = ptracks["vss/above2"]
+    lay.box("m1", -0.28, prow["y0"] + 0.38, -0.12, guard["y"])
+    lay.via("m1", "v1", "m2", -0.2, guard["y"])
+    # topmetal1 is at least 1.64 wide, so over a unit it passes the mim by over; the pcell's by 0.055
+    over = (1.64 - UNIT) / 2
+    row_a = prow["top"] + 0.8
+    row_b = row_a + 4.3
+    cinj_x = in_x + 1.41
+    cf3_x = cinj_x + UNIT + 1.5
+    cf1_x = cf3_x + UNIT + 1.5
+    cf2_x = cf1_x + UNIT + 0.6
+    cf4_x = cf2_x
+    dummy_x = cf2_x + UNIT + 0.055 + 1.64 + over
+    for x, y in ((cinj_x, row_a), (cf3_x, row_a), (cf1_x, row_a), (cf2_x, row_a), (cf4_x, row_b), (dummy_x, row_a)):
+        lay.place(cells["cap_unit"], x, y)
+    lay.box("tm1", in_x - 0.82, row_a - over, cf2_x + UNIT + 0.055, row_a + UNIT + over)
+    lay.landing(in_x, row_a + UNIT / 2)
+    lay.stack(in_x, in_track["y"], "m2")
+    lay.box("m5", in_x - 0.15, in_track["y"], in_x + 0.15, row_a + UNIT / 2)
+    # ground under in's riser, over the tracks it crosses
+    lay.box("m3", -1.35, in_track["y"] + 0.45, in_x + 2.5, row_a - 0.9)
+    neck = (cf1_x + cf2_x + UNIT) / 2
+    lay.box("m5", cf1_x - 0.6, row_a - 0.6, cf2_x + UNIT + 0.6, row_a + UNIT + 0.6)
+    lay.box("m5", neck - 0.15, row_a + UNIT, neck + 0.15, row_b)
+    lay.box("m5", cf4_x - 0.6, row_b - 0.6, cf4_x + UNIT + 0.6, row_b + UNIT + 1.05)
+    cfm_x = cf1_x + 0.54
+    lay.box("m5", cf3_x + UNIT + 0.3, row_a, cf3_x + UNIT + 0.6, row_b + UNIT / 2 + 0.31)
+    lay.box("m5", cf3_x + UNIT + 0.3, row_b + UNIT / 2 - 0.31, cfm_x + 0.31, row_b + UNIT / 2 + 0.31)
+    lay.box("tm1", cfm_x - 0.82, row_b - over, cf4_x + UNIT + over, row_b + UNIT + over)
+    lay.landing(cfm_x, row_b + UNIT / 2)
+    lay.box("m5", dummy_x - 0.6, row_a - 0.6, dummy_x + 2.0, row_a + UNIT + 0.6)
+    lay.box("tm1", dummy_x - over, row_a - over, dummy_x + 2.18, row_a + UNIT + over)
+    lay.landing(dummy_x + 1.55, row_a + UNIT / 2)
+    tie_x = dummy_x + UNIT / 2
+    lay.stack(tie_x, ground["y"], "m2")
+    lay.box("m5", tie_x - 0.15, ground["y"], tie_x + 0.15, row_a - 0.5)
+    ground["xs"].append(tie_x)
+    co_x = dummy_x + 2.45
+    lay.box("m5", cf4_x + UNIT + 0.1, row_b + UNIT + 0.55, co_x + 0.15, row_b + UNIT + 1.05)
+    lay.box("m5", co_x - 0.15, co_track["y"], co_x + 0.15, row_b + UNIT + 1.05)
+    lay.stack(co_x, co_track["y"], "m2")
+    co_track["xs"].append(co_x)
+    lay.labels["inj"] = ("m5", cinj_x + UNIT / 2, row_a - 0.4)
+
+    # the booster's hold cap beside them, its top plate down to g2
+    cb_x = co_x + 2.1
+    lay.place(cells["csa_cb"], cb_x, row_a)
+    g2_x, g2_y = cb_x + CAPS["csa_cb"] / 2, row_a - 1.21
+    lay.box("tm1", g2_x - 0.82, g2_y, g2_x + 0.82, row_a + 1.0)
+    lay.landing(g2_x, g2_y)
+    g2_track = ptracks["g2"]
+    lay.box("m5", g2_x - 0.15, g2_track["y"], g2_x + 0.15, g2_y)
+    lay.stack(g2_x, g2_track["y"], "m2")
+    g2_track["xs"].append(g2_x)
+    lay.box("m5", cb_x - 0.45, ground["y"], cb_x - 0.15, row_a - 0.5)
+    lay.stack(cb_x - 0.3, ground["y"], "m2")
+    ground["xs"].append(cb_x - 0.3)
+
+    # cc and ch on the summing node, past the end of csa_out's track, with nothing under them
+    # and apart, their plates joined by a narrow neck
+    co_end = max(x for x, key in prow["strips"] if key == "csa_out") + 0.4
+    cc_x = co_end - CAPS["cc"] / 2
+    cc_y = co_track["y"] + 3.23
+    ch_x = cc_x + CAPS["cc"] + 4.2
+    lay.place(cells["cc"], cc_x, cc_y)
+    lay.place(cells["ch"], ch_x, cc_y)
+    lay.box("m5", cc_x + CAPS["cc"], cc_y - 0.6, ch_x, cc_y - 0.3)
+    lay.box("tm1", co_end - 0.82, co_track["y"], co_end + 0.82, cc_y + 1.0)
+    lay.landing(co_end, co_track["y"])
+    lay.stack(co_end, co_track["y"], "m2")
+    co_track["xs"].append(co_end)
+    lay.labels["sum"] = ("m5", ch_x + CAPS["ch"] + 0.3, cc_y)
+    lay.labels["top"] = ("tm1", ch_x + CAPS["ch"] / 2, cc_y + CAPS["ch"] / 2)
+
+    # spine: one metal3 column for each net of the rows, ground nearest
+    spine = ["vss", "csa_out", "vdda", "vbn", "ns", "nc", "g2", "pdb", "pd", "reset", "rstb", "rstd"]
+    for index, net in enumerate(spine):
+        cx = -1.2 - index * 0.7
+        joined = [t for t in lay.tracks if t["net"] == net and t["layer"] == "m2" and t.get("spine", True)]
+        column(lay, joined, cx)
+        lay.labels.setdefault(net, ("m3", cx, min(t["y"] for t in joined)))
+    draw_tracks(lay)
 
     # port labels
     for net in PORTS:
-        if net in columns:
-            ys = [t["y"] for t in used if t["net"] == net]
-            lay.label(net, "m3", columns[net], min(ys))
-            continue
-        candidates = [t for t in used if t["net"] == net]
-        if not candidates:
-            sys.exit(f"port {net} has no wire")
-        t = candidates[0]
-        lay.label(net, t["layer"], min(t["xs"]), t["y"])
+        if net not in lay.labels:
+            candidates = [t for t in lay.tracks if t["net"] == net]
+            if not candidates:
+                sys.exit(f"port {net} has no wire")
+            t = candidates[0]
+            lay.labels[net] = (t["layer"], min(t["xs"]), t["y"])
+        layer, x, y = lay.labels[net]
+        lay.label(net, layer, x, y)
 
     library.add(lay.cell)
     out = os.path.join(BUILD, "core.gds")
