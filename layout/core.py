@@ -397,12 +397,13 @@ def main():
     ]
 
     # rows from the bottom: the shaper mirror, the csa mirror, the nmos and the pmos row;
-    # ground tracks keep in, gate and csa_out away from their neighbours
+    # ground tracks keep in, gate and csa_out away from their neighbours, ns keeps g2 from nc
+    # and pdb keeps rstb from rstd
     row_specs = [(shaper_pmos, ["out"], ["vbp", ("vdda", 0.0, 63.0), "gb"], "vdda", "ntap", {"gb"})]
-    row_specs += [(items, ["ns", "nc", "g2"], ["vbn"], "vss", "ptap", set()) for items in mirror]
-    row_specs.append((nmos, ["csa_out", "nc", "ns", "pdb", "rstb", "rstd", "y", "out"],
+    row_specs += [(items, ["g2", "ns", "nc"], ["vbn"], "vss", "ptap", set()) for items in mirror]
+    row_specs.append((nmos, ["csa_out", "nc", "ns", "rstb", "pdb", "rstd", "y", "out"],
                       ["gb", "vbnc", "pdb", "pd", "reset", "rstb", "sumg", "yg"], "vss", "ptap", {"gb"}))
-    row_specs.append((pmos, ["in", None, ("vss", 0.0, 4.0), "csa_out/left", "rstb", "rstd", "pdb", "x", "g2",
+    row_specs.append((pmos, ["in", None, ("vss", 0.0, 4.0), "csa_out/left", "rstb", "pdb", "rstd", "x", "g2",
                              ("vss", 0.0, 44.0), "csa_out"],
                       ["gate", None, ("vss", 37.6, 44.4), "xg", ("vss", 19.2, 41.3), "g2", "vrf", "rstb", "reset", "pd", "rstd"],
                       "vdda", "ntap", set()))
