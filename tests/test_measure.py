@@ -298,7 +298,7 @@ def test_read_point_refuses_garbled_input(tmp_path, text):
 
 
 def test_baseline_met_averages_the_windows_before_each_start():
-    t = [k * 0.1e-6 for k in range(61)]
+    t = [k * 0.01e-6 for k in range(601)]
     v = [0.65 + (0.01 if 1.0e-6 <= x < 2.0e-6 else 0.0) + (0.004 if x >= 4.0e-6 else 0.0) for x in t]
     assert train.baseline_met(t, v, [3e-6]) == pytest.approx(0.65)
     assert train.baseline_met(t, v, [3e-6, 6e-6]) == pytest.approx(0.652)
@@ -309,7 +309,7 @@ def test_baseline_met_averages_the_windows_before_each_start():
     with pytest.raises(ValueError):
         train.baseline_met(t, v, [3e-6], before=(0.02e-6, 0.2e-6))
     with pytest.raises(table.TableError):
-        train.baseline_met(t, v, [0.1e-6])
+        train.baseline_met(t, v, [0.01e-6])
 
 
 def test_last_starts_of_a_train():
