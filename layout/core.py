@@ -38,6 +38,8 @@ CAPS = {"csa_cb": 5, "cc": 5.42, "ch": 3.11, "shaper_cb": 3.5, "cl": 9, "cp": 6}
 RP = (0.5, 470, 28)
 # magic counts each bend of an rhigh as this much length, so the stripes are shortened by it
 BEND = 1.18
+# metal5 space from the ground strip beside cinj to cinj's plate and to in's landing (um)
+SHIELD_GAPS = (0.3, 0.6)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "gds")
@@ -499,8 +501,9 @@ def main():
     lay.labels["shaped"] = ("tm1", cp_x + CAPS["cp"] / 2, cp_y + CAPS["cp"] / 2)
 
     # cf and cinj above the input switch: in's four top plates are one topmetal1 plate that in
-    # reaches from below and that ends over cf2; cf4 sits a row higher on a csa_out plate of its
-    # own, joined by a neck, and its top plate lands on cfm's plate
+    # reaches from below and that ends over cf2; cinj sits left of in's landing, away from cfm;
+    # cf4 sits a row higher on a csa_out plate of its own, joined by a neck, and its top plate
+    # lands on cfm's plate
     ptracks = prow["tracks"]
     in_track, co_track, ground = ptracks["in"], ptracks["csa_out"], ptracks["vss/above9"]
     in_x = sum(x for x, key in prow["strips"] if key == "in") / 4
@@ -512,8 +515,9 @@ def main():
     over = (1.64 - UNIT) / 2
     row_a = prow["top"] + 0.8
     row_b = row_a + 4.3
-    cinj_x = in_x + 1.41
-    cf3_x = cinj_x + UNIT + 1.5
+    shield_x = in_x - 0.31 - SHIELD_GAPS[1] - 0.15
+    cinj_x = shield_x - 0.15 - SHIELD_GAPS[0] - 0.6 - UNIT
+    cf3_x = in_x + 4.06
     cf1_x = cf3_x + UNIT + 1.5
     cf2_x = cf1_x + UNIT + 0.6
     cf4_x = cf2_x
@@ -547,7 +551,12 @@ def main():
     lay.box("m5", co_x - 0.15, co_track["y"], co_x + 0.15, row_b + UNIT + 1.05)
     lay.stack(co_x, co_track["y"], "m2")
     co_track["xs"].append(co_x)
-    lay.labels["inj"] = ("m5", cinj_x + UNIT / 2, row_a - 0.4)
+    # in reaches cinj on topmetal1 that ends where the pcell's does, over a ground strip
+    # between cinj's plate and in's landing
+    lay.box("tm1", cinj_x - 0.055, row_a - over, in_x, row_a + UNIT + over)
+    lay.box("m5", shield_x - 0.15, row_a - 1.1, shield_x + 0.15, row_a + UNIT + 0.9)
+    lay.stack(shield_x, row_a - 1.1, "m3")
+    lay.labels["inj"] = ("m5", cinj_x - 0.4, row_a + UNIT / 2)
 
     # the booster's hold cap beside them, its top plate down to g2
     cb_x = co_x + 2.1
