@@ -45,8 +45,16 @@ def main():
     print(f"vthh_mv = {table.at(t, columns['v(vthh)'], 30e-6) * 1e3:.2f}")
     for name, value in figures(columns).items():
         print(f"{name} = {value}")
+    # a pulse that never reaches vthl during the wake has no crossing to report
     for name, (arrival, arming) in ARRIVALS.items():
-        rise = table.crossing(t, columns["v(hit_l)"], arrival, HALF)
+        try:
+            rise = table.crossing(t, columns["v(hit_l)"], arrival, HALF)
+        except table.TableError:
+            rise = None
+        if rise is None or rise > arrival + 2e-6:
+            print(f"{name}_crossed = 0")
+            continue
+        print(f"{name}_crossed = 1")
         print(f"{name}_cross_after_arming_ns = {(rise - arming) * 1e9:.1f}")
 
 

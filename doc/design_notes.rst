@@ -69,6 +69,30 @@ Undershoot and the baseline after the wake at corners
   10 us, with the baseline 9.1 mV (slow) and -3.9 mV (fast) from final at 10 us, after the
   CSA's release at 6 us. Neither cause has been traced yet; both are open.
 
+Baseline shift under trains
+  The shift bench runs trains of 700, 2,220 and 4,400 e, 3 us apart, with no noise, and
+  reports the baseline that the last pulses meet against vbl, in electrons. The committed
+  restorer holds while hit_l is high and for a fixed time after. Two further attempts were
+  run at typical on a restorer with two hold one-shots (a level hold of about 1.4 us after
+  hit_l falls and a guard of about 2.8 us from its rise), which is kept off the product.
+  Attempt 2 gave -115 e (2,220 e) and -208 e (4,400 e), and traced the shift to the
+  preamplifier, whose outputs were still recovering from the pulse when the hold ended, so
+  the integrator was driven by the last pulse rather than by the baseline. Attempt 3 shorted
+  the preamplifier outputs while held and cut the level hold to about 0.9 us, and gave
+  +140 e and +313 e with the quiet baseline 66 e off, because the integrator (one 2 nA
+  unit into 300 fF) then corrects too little in the 0.75 us left between holds, while each
+  pulse leaves a tail of about 6 % of its peak at 2 us. The limit is 60 e, and the figure
+  of the committed restorer is the one that CI prints. The row stays open. The next step is
+  the tail, which belongs to the CSA's pole-zero match and not to the restorer.
+
+Calibration charge and the drawn core
+  The pulse bench on the extracted core put the inj pulse 27 % above a current pulse of
+  Cinj times the step, because inj coupled 0.33 fF to in and 0.39 fF to cfm beside the
+  2.1 fF unit. Cinj now sits apart from in's riser and cfm's plate with a grounded metal5
+  strip between, which removes the coupling to cfm and leaves 0.15 fF to in
+  (signoff extract signoff/core.toml core). What remains is set by the minimum topmetal1
+  width over the unit's metal5 margin, about 7 % of Cinj, against 5 %.
+
 Summing-node leakage
   The shaper's input gate leaks about 3 pA at typical through its thin oxide, and an nmos
   switch that is off with its source at ground leaks 1 to 8 nA/um at ff and 70 °C. A
