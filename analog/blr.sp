@@ -23,9 +23,9 @@ xc top agb vbl vdda sg13_lv_pmos w=0.3u l=0.13u $ ch plate to vbl
 xb top bl out vdda sg13_lv_pmos w=0.6u l=0.13u $ ch back on out
 xbn top bh out vss sg13_lv_nmos w=0.3u l=0.13u $ nmos half, so the switch conducts at any output level
 
-* hold for about 1.5 us from the rise of hit, however long hit stays high, so that a baseline stuck
-* above vthl cannot hold the restorer for ever: the rise charges hn through a three-gate pulse, and
-* one dac unit discharges it
+* hold for about 3 us from the rise of hit, past the tail of a pulse, however long hit stays
+* high, so that a baseline stuck above vthl cannot hold the restorer for ever: the rise charges
+* hn through a three-gate pulse, and one dac unit discharges it
 xh1 hitb hit vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ inverter
 xh2 hitb hit vss vss sg13_lv_nmos w=0.15u l=0.13u $ inverter
 xh8 hd1 hitb vdda vdda sg13_lv_pmos w=0.15u l=1u $ weak, about 1 ns on its 3 ff
@@ -37,9 +37,9 @@ xh13 trigb hdb vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ nand
 xh14 trigb hit th vss sg13_lv_nmos w=0.3u l=0.13u $ nand
 xh15 th hdb vss vss sg13_lv_nmos w=0.3u l=0.13u $ nand
 xh3 hn trigb vdda vdda sg13_lv_pmos w=0.6u l=0.13u $ charges hn on the rise
-xh4 hn vbn_dac vss vss sg13_lv_nmos w=0.3u l=8u ng=2 $ two dac units, 4 na
+xh4 hn vbn_dac vss vss sg13_lv_nmos w=0.15u l=8u $ one dac unit, 2 na
 xh7 hn agb vdda vdda sg13_lv_pmos w=0.15u l=0.13u $ fills hn while preset, so the hold outlasts the release while the preamp recovers
-xch hn vss cap_cmim w=1.15u l=1.15u $ 2 ff and about 5 ff of junctions and gates: 7 ff x 0.8 v / 4 na
+xch hn vss cap_cmim w=1.15u l=1.15u $ 2 ff and about 5 ff of junctions and gates: 7 ff x 0.8 v / 2 na
 xh5 hnb hn vdda vdda sg13_lv_pmos w=0.15u l=2u $ long, so the slow edge of hn draws little
 xh6 hnb hn vss vss sg13_lv_nmos w=0.15u l=2u $ long
 

@@ -28,7 +28,7 @@ rsin sin_src sin 1k
 set wr_singlescale
 set wr_vecnames
 save shaped vbl fe_reset csa_reset preset xpixel.vrf
-tran 10n 160u 0 500n
+tran 10n 320u 0 500n
 wrdata wake.txt v(shaped) v(vbl) v(fe_reset) v(csa_reset) v(preset) v(xpixel.vrf)
 .endc
 .end

@@ -5,6 +5,14 @@ import sys
 
 CORNERS = ["ss_cold_low", "ff_hot_low", "ss_bcs", "ff_wcs"]
 FIGURE = re.compile(r"^(\w+) (\w+): (.*)$")
+ROW = re.compile(r"^row (\w+, (met|missed|not measured).*?)( at \w+)?$")
+
+
+def rows(path):
+    """The verdict of each row, as the run printed it."""
+    if not path.is_file():
+        return []
+    return [ROW.match(line).group(1) for line in path.read_text().splitlines() if ROW.match(line)]
 
 
 def read(path):
@@ -28,8 +36,8 @@ def read(path):
 
 def main():
     folder = pathlib.Path(sys.argv[1])
-    benches = sorted({path.stem.rsplit("_", 1)[0] for path in folder.glob("*.txt")
-                      if path.stem.split("_", 1)[0] != "table"})
+    benches = sorted({path.stem.split("_", 1)[0] for path in folder.glob("*.txt")
+                      if path.stem != "table"})
     for bench in benches:
         print(f"{bench}")
         print()
@@ -37,6 +45,8 @@ def main():
             figures, reason = read(folder / f"{bench}_{corner}.txt")
             shown = reason if figures is None else ", ".join(f"{k} {v}" for k, v in figures.items())
             print(f"  {corner}: {shown}")
+            for row in rows(folder / f"{bench}_{corner}.txt"):
+                print(f"    row {row}")
         print()
 
 

@@ -50,24 +50,62 @@ Shaper and restorer
 -------------------
 
 Peak time over corners
-  The plan has every time constant follow one rhigh × cap_cmim product, and it does, but
-  that product itself spreads too far. The pulse bench gives 367 ns at typical, 584 ns at
-  slow and 213 ns at fast against 224 to 336 ns; the 100 e pulse of the noise bench, where
-  Rf does not saturate, peaks at 296, 466 and 186 ns. An operating point of the bias
-  block's resistor alone (rhigh, w 0.5 um, l 46 um) gives 754 kΩ at typical, 1,048 kΩ at
-  wcs and -20 °C and 512 kΩ at bcs and 70 °C, a ratio of 2.05, and the capacitor corners
-  add the rest. An rppd resistor of the same kind spreads only from 4.74 to 5.69 kΩ, so the
-  fix is a resistor with a smaller spread for the reference and Rp (at about five times the
-  area), or a trim of the shaping time; open. The slow peak is also why the count bench
-  counts its wake pulse at slow: the pulse 0.3 us before arming crosses vthl at 37.72 us,
-  30 ns before arming at 37.75 us, so hit_l, one comparator delay later, can rise after
-  arming (hit_l itself was not saved in that run).
+  With every time constant on one rhigh × cap_cmim product, the pulse bench gave 367 ns at
+  typical, 584 ns at slow and 213 ns at fast against 224 to 336 ns. Three attempts were
+  recorded. The window allows a ratio of 1.5 between the slowest and the fastest corner.
+
+  1. The reference current was moved onto rppd (4.74 to 5.69 kΩ over the corners), so Rf·Cf
+     and the active pole follow rppd and cap_cmim and only Rp·Cp follows rhigh. The CI run
+     of commit dac670a gives 403, 533 and 308 ns on the extracted core (a ratio of 1.73),
+     and ``signoff sim signoff/sabcountpixel.toml pulse --schematic`` gives 374, 501 and
+     280 ns (1.79).
+  2. Rp halved (l = 235 um, 0.68 MΩ), schematic: 299, 400 and 228 ns (1.76). Typical and
+     fast are inside the row and slow is 64 ns over; the 2,220 e peak grows from 79 to
+     96 mV at typical.
+  3. CL cut from 123 to 86 fF, schematic: 360, 482 and 271 ns (1.78).
+
+  Halving the only rhigh time constant left the ratio at 1.76, so rhigh is not what
+  spreads the peak time. The likely source, not traced further, is the CSA's return: a
+  2,220 e pulse saturates Rf, so the CSA returns at a current set by the Rf replica, which
+  follows the bias block over the corners and from -20 to 70 °C. With the present scheme the row is out of reach at one corner or the
+  other, and it stays in the pending list with the figures of the CI run. Attempts 2 and 3
+  are kept off the product: neither brings slow inside, and each would need the core
+  redrawn. Rp at about 0.7 MΩ is the next change to the core, for the margin it gives at
+  typical.
 
 Undershoot and the baseline after the wake at corners
-  The pulse bench gives 1.9 % of undershoot at typical and about 6 % at slow and fast
-  against 1 %, and the wake bench settles in 16.0 us at slow and 13.6 us at fast against
-  10 us, with the baseline 9.1 mV (slow) and -3.9 mV (fast) from final at 10 us, after the
-  CSA's release at 6 us. Neither cause has been traced yet; both are open.
+  The pulse bench gave 1.95 % of undershoot at typical, 0 % at slow and 4.95 % at fast
+  against 1 % (CI run of commit dac670a, extracted core). The restorer was held for about
+  1.5 us from the rise of hit_l, while the pulse's tail lasts longer (1.9 % of the peak
+  still at 2 us at typical, 5.5 % at slow), so the integrator resumed on the tail and
+  pulled the baseline down behind it. With one dac unit in place of two discharging the
+  hold node, the hold lasts about 3 us and ``signoff sim signoff/sabcountpixel.toml pulse``
+  gives 0.54 %, 0 % and 0 % (extracted core). The same change moved the wake bench's
+  settling to 11.9 us at typical and 9.6 us at fast.
+
+Wake bench at slow
+  At slow the wake bench stopped without a figure: the baseline moved by 0.32 mV in the
+  last 20 us of its 160 us run. The baseline was inside 2 mV of vbl from about 17 us, but
+  crept by about 1 mV over 100 us on the restorer's slowest pole, so the flatness test at
+  the end of the run could not pass. The run now lasts 320 us, and the wake bench at slow
+  gives 13.8 us of settling and 0.53 % of Rf gate error. wake_settle is still missed at
+  typical and slow; the baseline is 4 to 7 mV above its final value 10 us after the
+  release at every corner, after a rise that follows the CSA's release at 6 us. At
+  typical the rise peaks at 4.3 mV about 4 us after the release. This is the sensor's
+  50 pA through Rf (28 MΩ), 1.4 mV at the CSA's output once its reset opens, times the
+  shaper's gain of 3, and the restorer, held until about 3 us after the preset falls,
+  removes it only from then on with its loop time constant of about 2.5 us. Three attempts
+  were recorded at typical:
+
+  1. The hold lengthened to about 3 us (the change in "Undershoot" above): 12.3 to
+     11.9 us.
+  2. The CSA released at cycle 50 (5.0 us) in place of 60: 11.7 us.
+  3. As 2, with no hold after the preset: 12.2 us, because the restorer then integrates
+     the preamplifier's recovery from the preset, and the baseline is 10 mV off at 10 us.
+
+  Attempts 2 and 3 are kept off the product. The row needs the leakage step removed before
+  the restorer runs, for example a faster restorer mode between the CSA's release and
+  arming, which an earlier design had and which overshot; it stays open.
 
 Baseline shift under trains
   The shift bench runs trains of 700, 2,220 and 4,400 e, 3 us apart, with no noise, and
@@ -82,8 +120,14 @@ Baseline shift under trains
   +140 e and +313 e with the quiet baseline 66 e off, because the integrator (one 2 nA
   unit into 300 fF) then corrects too little in the 0.75 us left between holds, while each
   pulse leaves a tail of about 6 % of its peak at 2 us. The limit is 60 e, and the figure
-  of the committed restorer is the one that CI prints. The row stays open. The next step is
-  the tail, which belongs to the CSA's pole-zero match and not to the restorer.
+  of the committed restorer is the one that CI prints. Attempt 4, on the committed
+  restorer, lengthened its hold from about 1.5 to 3 us (one dac unit in place of two on the
+  hold node), so that the integrator no longer follows the tail: the shift bench gives
+  175 e at typical, 568 e at slow and 57 e at fast (from 888, 1,137 and 581 e), and the
+  rate bench loses one 2,220 e pulse at slow and none at typical or fast. This restorer is
+  the product's. The row stays open at typical and slow, where the tail at 2 us is 1.5 and
+  5.6 % of the peak, and the next step is that tail, which belongs to the CSA's return and
+  not to the restorer.
 
 Calibration charge and the drawn core
   The pulse bench on the extracted core put the inj pulse 27 % above a current pulse of
@@ -91,7 +135,12 @@ Calibration charge and the drawn core
   2.1 fF unit. Cinj now sits apart from in's riser and cfm's plate with a grounded metal5
   strip between, which removes the coupling to cfm and leaves 0.15 fF to in
   (signoff extract signoff/core.toml core). What remains is set by the minimum topmetal1
-  width over the unit's metal5 margin, about 7 % of Cinj, against 5 %.
+  width over the unit's metal5 margin, about 7 % of Cinj, against 5 %. On the schematic the
+  same bench gives 1.7, 3.4 and 1.4 % (``signoff sim ... pulse --schematic``), so the drawn
+  core's coupling is the larger part. The error also moved with the restorer's hold: with
+  the hold at about 3 us the extracted core gives 7.18, 8.14 and 8.28 % (from 5.99, 4.80
+  and 10.26 %), so the two pulses of the bench likely meet the restorer in different states,
+  which was not traced. Two attempts are recorded; the row stays open.
 
 Summing-node leakage
   The shaper's input gate leaks about 3 pA at typical through its thin oxide, and an nmos

@@ -140,3 +140,128 @@ Cases 1 to 10 come from the first review and 11 to 15 from the second. Checked a
 sound in the first review: the injected charge and its polarity, the CSA cascode headroom at
 slow, the dc shift from sensor leakage, pile-up 3 us after a 4,400 e pulse, the active power
 and the passive area.
+
+Corners, mismatch and the drawn core
+------------------------------------
+
+The first channel was then run at the slow and fast corners, and the plan for its corners,
+mismatch and drawn core was read again. Cases 16 to 22 come from runs of the first channel
+(the schematic) at the corners, and cases 23 to 27 from the reading of the plan. The figures
+in the last column come from ``signoff run signoff/sabcountpixel.toml`` inside ``.ci/run`` on
+a clean clone of commit dac670a, with the core extracted and the other blocks from their
+schematics, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in this design
+     - Covered by, and result
+   * - 16
+     - At slow a pulse 0.3 us before arming crossed vthl 40 ns before arming, so hit_l rose
+       after arming and the pulse counted. At typical the margin was 140 ns.
+     - critical
+     - Counting opens 8 clk cycles (0.8 us) after arming. The wake timer and clk run
+       through the blank.
+     - count bench at every corner, with pulses of 2,220 e 0.3 us and 50 ns before arming
+       and of 1,500 e 50 ns before arming (row count_wake, met at all three corners);
+       tests/logic/tb_arming.sv with hit_l 1 ns either side of the edge that ends the blank
+       (row logic_directed, met)
+   * - 17
+     - The restorer failed at both extremes. Its release phases were timed by weak devices
+       charging MIM capacitors and followed the corner, so the baseline stayed flat for
+       5 us and settled at 16.0 us (slow) and 13.6 us (fast). It removed the mean of short
+       trains at slow (16 mV in four pulses), left the baseline 7.1 mV low at fast and
+       undershot 5 to 6 % after 2,220 e.
+     - critical
+     - The logic times the preset that places the baseline at vbl (cycles 0 to 45) and the
+       release of the shaper and the CSA (cycles 30 and 60). After it the restorer is an
+       integrating loop held for about 3 us from each rise of hit_l. Its hold length is
+       still set by a dac unit discharging a capacitor.
+     - From ``signoff sim`` runs after the hold was lengthened: wake bench (row
+       wake_settle: 11.9, 13.8 and 9.6 us, missed; final baseline - vbl printed beside it,
+       0.03, -0.01 and 0.08 mV); shift bench (row rate_shift: 175, 568 and 57 e, missed); rate
+       bench with trrandom input noise (row rate_count: 0, 1 and 0 wrong counts, missed);
+       pulse bench (row undershoot: 0.54, 0 and 0 %, met). The run of dac670a gave 12.3 us,
+       no figure and 9.7 us; 888, 1,137 and 581 e; 1, 2 and 0; 1.95, 0 and 4.95 %.
+   * - 18
+     - Every time constant followed one rhigh resistor, so the peak time spread from 213 to
+       584 ns and the bias currents with it.
+     - major
+     - The reference current comes from rppd, so Rf·Cf and the active pole move only with
+       rppd and cap_cmim. Rp·Cp still follows rhigh.
+     - pulse bench (row peak_time: 403, 533 and 308 ns against 224 to 336 ns, missed, with
+       three recorded attempts in the design notes)
+   * - 19
+     - ENC at fast was 240 e (252 e at ff, 1.08 V, 70 °C), half of the noise power coming
+       from the restorer's output copies into the summing node and part from the CSA sink
+       copying one bias unit 30 times.
+     - critical
+     - The restorer's dc path into the summing node is a transconductor divided by 48 on
+       thick-oxide mirrors. No high resistance was put in series with a thin-oxide gate.
+     - noise bench with each block's share of the output noise power (row enc: 147.8,
+       141.4 and 150.8 e, met); core configuration on the extracted core (row enc_core,
+       met)
+   * - 20
+     - The stability bench found no operating point at slow and spent its time limit on
+       retries.
+     - critical
+     - The bench takes its operating point from a wake transient at the same corner, and a
+       failed operating point stops it at once.
+     - stability bench at every corner (five rows met; lowest margin 52.8° for the
+       restorer at fast)
+   * - 21
+     - No bench drove the calibration input inj.
+     - major
+     - The pulse bench applies a 178 mV step with a real edge through inj's source
+       impedance, prints the charge that Cinj injects at that corner and compares the peak
+       with a current pulse of that charge.
+     - pulse bench (row calibration: 7.18, 8.14 and 8.28 % after the hold was lengthened,
+       5.99, 4.80 and 10.26 % in the run of dac670a, missed); the coupling of inj to in in
+       the drawn core was reduced from 0.33 to 0.15 fF
+   * - 22
+     - CI took 35 to 38 minutes, 29 of them in the rate bench at typical.
+     - minor
+     - The rate bench's trains are short, and it runs at every corner.
+     - CI on a clean clone: 24 minutes on 8 cores, 146 core-minutes
+   * - 23
+     - A gigaohm filter on the CSA sink's 0.6 pF thin-oxide gate, which leaks a few hundred
+       picoamps at fast, drops tenths of a volt and settles in about 0.6 ms.
+     - critical
+     - No such filter is used. A 1 MΩ filter was tried and removed because its own noise
+       matched the noise it removed.
+     - noise bench share table at every corner; wake bench at every corner
+   * - 24
+     - A trim bench of voltage offsets alone leaves out the gain spread, about 10 to 15 %
+       from pixel to pixel through the one-finger replicas of Rf.
+     - critical
+     - Each mismatch sample takes its own gain from pulses of known charge after a wake and
+       finds its trip points in electrons. The input replica has four fingers.
+     - trim bench, 50 fixed seeds (rows dispersion_low 21.9 e, dispersion_high 29.1 e,
+       trim_range met; untrimmed 181 and 214 e)
+   * - 25
+     - A blank sized from the edge of a 2,220 e pulse is too short for a near-threshold
+       pulse, which crosses vthl at its peak, and a longer blank outlasts the clock edges
+       that the benches give.
+     - major
+     - The blank is 0.8 us, sized from the slowest near-threshold crossing at slow. Every
+       bench's clock runs through it.
+     - count bench, as case 16; early bench (row early_pulse, met at tt)
+   * - 26
+     - A linear restorer holds a train's mean at vbl, about 15 mV for 2,220 e every 3 us,
+       and an asymmetric one rectifies noise into a shift that a noiseless transient never
+       shows.
+     - major
+     - The restorer is held during and after each pulse, so it is asymmetric, and it is
+       judged with a fixed-seed trrandom input noise sized from the noise bench.
+     - rate bench at every corner (row rate_count, missed as in case 17)
+   * - 27
+     - A calibration row against a 2,220 e current pulse within 10 % fails on the capacitor
+       corner alone (Cinj +17 % at cap wcs).
+     - major
+     - The pulse bench compares with a current pulse of the charge that the step injects at
+       that corner, within 5 %, and prints that charge.
+     - pulse bench (row calibration, as case 21)

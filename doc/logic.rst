@@ -23,9 +23,9 @@ sin        in        serial input from the next pixel of the column
 hit_l      in        lower comparator, high while the pulse is above the lower threshold
 hit_h      in        upper comparator, high while the pulse is above the upper threshold
 pd_analog  out       powers the analog chain down, equal to pd and not armed
-fe_reset   out       high for the Rf gate precharge and the shaper's fast restore
+fe_reset   out       high for the Rf gate precharge in the bias block
 csa_reset  out       high to hold the CSA in reset
-preset   out       high for the restorer's fast settling
+preset     out       high to preset the shaper and the baseline restorer to vbl
 armed      out       high from cycle 128, and the window opens 8 cycles later
 sout       out       serial output, equal to count[11]
 count      out       the 12 counter bits, for benches
@@ -39,16 +39,16 @@ Wake sequence
 
 The wake timer counts rising edges of clk from the fall of pd and is held
 cleared while pd is high. It runs on through the blank after arming and stops
-when the blank ends, so clk may be stopped from cycle 136 on. The outputs are
-registered, so they change on a rising edge of clk and do not glitch.
+when the blank ends, so clk may be stopped from cycle 136 on. The wake outputs
+are registered, so they change on a rising edge of clk and do not glitch.
 
 ========================== ======= ================================================
 Rising edge after pd falls Time    Event
 ========================== ======= ================================================
 pd high                            fe_reset, csa_reset and preset high, armed low
 30                         3.0 us  fe_reset falls
-45                         4.5 us  csa_reset falls
-70                         7.0 us  preset falls
+45                         4.5 us  preset falls
+60                         6.0 us  csa_reset falls
 128                        12.8 us armed rises and the blank starts
 136                        13.6 us the blank ends, the window opens and the timer
                                    stops
@@ -135,19 +135,30 @@ Co-simulation
 
 ``pixel_cosim`` has one input vector and one output vector.
 
-========== ============================================================
+========== ===================================================================
 Vector     Bits, MSB first
-========== ============================================================
+========== ===================================================================
 din[6:0]   hit_h, hit_l, sin, read, pd, rst_n, clk
 dout[17:0] count[11:0], armed, sout, csa_reset, preset, fe_reset, pd_analog
-========== ============================================================
+========== ===================================================================
 
 The d_cosim element in ``benches/pixel_logic.inc`` lists vector elements in
 the same order, because the Icarus interface maps the first element of a
-port to its most significant bit. Each port that meets the bench or an analog
-block passes through a kit sg13g2_buf_1 powered from vddd and vss and then an
-adc_bridge or a dac_bridge; the counter bits, sout and armed, which only the
-benches read, come straight from a dac_bridge.
+port to its most significant bit. That subcircuit places kit sg13g2_buf_1
+cells, powered from vddd and vss, between the bridges and the analog blocks.
+
+========================================= =====================================
+Signals                                   Path
+========================================= =====================================
+hit_l, hit_h                              kit buffer, then adc_bridge
+clk, rst_n, pd, read, sin                 adc_bridge, driven through the
+                                          bench's own source resistors
+pd_analog, fe_reset, preset, csa_reset    dac_bridge, then kit buffer
+sout, armed, count[11:0]                  dac_bridge only, for the benches
+========================================= =====================================
+
+The bench inputs have no buffer, because a transistor buffer on clk costs
+about 50 time steps an edge.
 
 ============================== ==============================================
 Element                        Setting
@@ -159,10 +170,9 @@ vvp file                       ``$ROOT/build/logic/pixel_cosim.vvp``
 ============================== ==============================================
 
 The adc_bridge thresholds are equal because a level between them is passed
-to Verilog as x, and a 0 to x to 1 sequence is two rising edges. From an input
-pin to an output pin the delay is about 3.3 ns (pd to pd_analog in the smoke
-test). Only one pixel_logic instance can run in an ngspice process, because a
-second Icarus instance stopped ngspice 45 with a segmentation fault.
+to Verilog as x, and a 0 to x to 1 sequence is two rising edges. Only one
+pixel_logic instance can run in an ngspice process, because a second Icarus
+instance stops ngspice 45 with a segmentation fault.
 
 Verification
 ------------

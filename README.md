@@ -18,11 +18,14 @@ out serially. The analog chain powers down between frames and wakes in a fixed s
 
 ## Results
 
-Figures from the CI run of commit dac670a on a clean clone (`signoff run signoff/sabcountpixel.toml`
-inside `.ci/run`), with the CSA and shaper core drawn and extracted and the other blocks from
-their schematics, at tt (1.2 V, 27 °C), slow (ss, 1.08 V, -20 °C) and fast (ff, 1.32 V, 70 °C).
-Limits are the specification's and the project's own rows. A missed or unmeasured figure stands
-in `signoff/pending` with its reason.
+Figures at tt (1.2 V, 27 °C), slow (ss, 1.08 V, -20 °C) and fast (ff, 1.32 V, 70 °C), with
+the CSA and shaper core drawn and extracted and the other blocks from their schematics. The
+count, pulse, wake, rate, shift, early and trim rows come from `signoff sim
+signoff/sabcountpixel.toml` runs of those benches on this tree, after the restorer's hold was
+lengthened; the noise, stability, startup, power and powerdown rows come from the CI run of
+commit dac670a on a clean clone and were not rerun after that change. Limits are the
+specification's and the project's own rows. A missed figure stands in `signoff/pending` with
+its reason.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -32,13 +35,13 @@ in `signoff/pending` with its reason.
 | count_above, 4 × 4,400 e | 0 | 0 | 0 | 0 |
 | count_wake, three pulses before arming | 0 | 0 | 0 | 0 |
 | enc | ≤ 180 e | 148 e | 141 e | 151 e |
-| peak, 2,220 e | 35 to 120 mV | 71.0 mV | 65.4 mV | 75.6 mV |
-| peak_time, 2,220 e | 224 to 336 ns | **403 ns** | **533 ns** | 308 ns |
-| undershoot | ≤ 1 % | **1.95 %** | 0 % | **4.95 %** |
+| peak, 2,220 e | 35 to 120 mV | 70.0 mV | 64.5 mV | 75.3 mV |
+| peak_time, 2,220 e | 224 to 336 ns | **404 ns** | **530 ns** | 308 ns |
+| undershoot | ≤ 1 % | 0.54 % | 0 % | 0 % |
 | linearity, 700 to 4,400 e rising | 1 | 1 | 1 | 1 |
-| above_window, 4,400 e over 3,000 e | ≥ 20 mV | 66.2 mV | 63.6 mV | 67.0 mV |
-| wake_settle | ≤ 10 us | **12.3 us** | **not settled** | 9.7 us |
-| rf_gate_wake | ≤ 1 % | 0.37 % | **not settled** | 0.23 % |
+| above_window, 4,400 e over 3,000 e | ≥ 20 mV | 64.9 mV | 62.7 mV | 66.1 mV |
+| wake_settle | ≤ 10 us | **11.9 us** | **13.8 us** | 9.6 us |
+| rf_gate_wake | ≤ 1 % | 0.37 % | 0.53 % | 0.23 % |
 | startup | ≤ 5 us | 1.02 us | 1.31 us | 0.70 us |
 | csa_stability | ≥ 45° | 90.4° | 93.3° | 85.5° |
 | csa_booster_stability | ≥ 45° | 86.7° | 86.3° | 88.3° |
@@ -47,19 +50,19 @@ in `signoff/pending` with its reason.
 | blr_stability | ≥ 45° | 62.0° | 66.0° | 52.8° |
 | active_power | ≤ 10 uW | 7.90 uW | | |
 | powerdown_current | ≤ 30 nA | | | 16.2 nA |
-| dispersion_low after trim, 50 samples | ≤ 60 e | 21.9 e | | |
-| dispersion_high after trim, 50 samples | ≤ 60 e | 29.1 e | | |
+| dispersion_low after trim, 50 samples | ≤ 60 e | 23.1 e | | |
+| dispersion_high after trim, 50 samples | ≤ 60 e | 28.8 e | | |
 | trim_range, 50 samples | all | all | | |
 | early_pulse | 0 lost | 0 | | |
-| rate_count, noisy trains | 0 lost | **1** | **2** | 0 |
-| rate_shift, 2,220 e and 4,400 e trains | ≤ 60 e | **888 e** | **1,137 e** | **581 e** |
-| calibration, inj against a current pulse | ≤ 5 % | **5.99 %** | 4.80 % | **10.26 %** |
+| rate_count, noisy trains | 0 lost | 0 | **1** | 0 |
+| rate_shift, 2,220 e and 4,400 e trains | ≤ 60 e | **175 e** | **568 e** | 57 e |
+| calibration, inj against a current pulse | ≤ 5 % | **7.18 %** | **8.14 %** | **8.28 %** |
 | logic_directed, logic_reset (RTL) | 0 | 0 | | |
 | model_enc, logic_bench, flow | | not built | | |
 
-Bold figures miss their limit. Before trim the thresholds spread 181 e (low) and 214 e (high)
+Bold figures miss their limit. Before trim the thresholds spread 181 e (low) and 213 e (high)
 rms over the 50 samples. Stretch figures, which gate nothing: enc_stretch (≤ 100 e) 148 e at
-tt; tail (≤ 1 % at 2 us) 2.2 % at tt, 6.6 % at slow, 0.16 % at fast. The core configuration
+tt; tail (≤ 1 % at 2 us) 1.5 % at tt, 5.6 % at slow, 1.1 % at fast. The core configuration
 (`signoff run signoff/core.toml`) gives an ENC of 141 to 150 e on the extracted core alone and
 an area of 6,038 um².
 
@@ -96,6 +99,8 @@ that is not met yet, and every row, cell and fault not built yet, each with its 
 | benches/ | ngspice decks of every row, their shared includes and the scripts that compute their figures |
 | measure/ | the measurement code those scripts use |
 | sizing/ | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos from ngspice, and the bias block's sizing |
-| tests/ | tests of the measurement code, and directed Icarus tests of the logic |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | reference pages, design notes and the design review |
+| layout/ | the gdstk script that draws the core from the kit's PCells (`make layout`), and its picture |
+| crossings/ | the corners between the sign-off's own and the table of their runs (`make crossings`) |
+| tests/ | tests of the measurement code, directed Icarus tests of the logic, and the planted faults |
+| signoff/ | the sign-off configurations of the channel and of the core, the locked limits and the pending list |
+| doc/ | reference pages, the corners page, design notes and the design review |
