@@ -8,18 +8,14 @@ FIGURE = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW = re.compile(r"^row (\w+, (met|missed|not measured).*?)( at \w+)?$")
 
 
-def rows(path):
+def rows(lines):
     """The verdict of each row, as the run printed it."""
-    if not path.is_file():
-        return []
-    return [ROW.match(line).group(1) for line in path.read_text().splitlines() if ROW.match(line)]
+    return [match.group(1) for match in map(ROW.match, lines) if match]
 
 
-def read(path):
+def read(lines):
     """The bench's figures as a dict, or the reason it printed no figures."""
-    if not path.is_file():
-        return None, "not run"
-    for line in path.read_text().splitlines():
+    for line in lines:
         match = FIGURE.match(line)
         if not match:
             continue
@@ -42,10 +38,15 @@ def main():
         print(f"{bench}")
         print()
         for corner in CORNERS:
-            figures, reason = read(folder / f"{bench}_{corner}.txt")
+            path = folder / f"{bench}_{corner}.txt"
+            if not path.is_file():
+                print(f"  {corner}: not run")
+                continue
+            lines = path.read_text().splitlines()
+            figures, reason = read(lines)
             shown = reason if figures is None else ", ".join(f"{k} {v}" for k, v in figures.items())
             print(f"  {corner}: {shown}")
-            for row in rows(folder / f"{bench}_{corner}.txt"):
+            for row in rows(lines):
                 print(f"    row {row}")
         print()
 
