@@ -18,14 +18,11 @@ out serially. The analog chain powers down between frames and wakes in a fixed s
 
 ## Results
 
-Figures at tt (1.2 V, 27 °C), slow (ss, 1.08 V, -20 °C) and fast (ff, 1.32 V, 70 °C), with
-the CSA and shaper core drawn and extracted and the other blocks from their schematics. The
-count, pulse, wake, rate, shift, early and trim rows come from `signoff sim
-signoff/sabcountpixel.toml` runs of those benches on this tree, after the restorer's hold was
-lengthened; the noise, stability, startup, power and powerdown rows come from the CI run of
-commit dac670a on a clean clone and were not rerun after that change. Limits are the
-specification's and the project's own rows. A missed figure stands in `signoff/pending` with
-its reason.
+Figures from the CI run of commit 886b8ab on a clean clone (`signoff run` of each configuration
+inside `.ci/run`), with the CSA and shaper core drawn and extracted (capacitance only) and the
+other blocks from their schematics, at tt (1.2 V, 27 °C), slow (ss, 1.08 V, -20 °C) and fast
+(ff, 1.32 V, 70 °C). Limits are the specification's and the project's own rows. A missed
+figure stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -34,7 +31,7 @@ its reason.
 | count_below, 4 × 700 e | 0 | 0 | 0 | 0 |
 | count_above, 4 × 4,400 e | 0 | 0 | 0 | 0 |
 | count_wake, three pulses before arming | 0 | 0 | 0 | 0 |
-| enc | ≤ 180 e | 148 e | 141 e | 151 e |
+| enc | ≤ 180 e | 148.5 e | 142.1 e | 150.7 e |
 | peak, 2,220 e | 35 to 120 mV | 70.0 mV | 64.5 mV | 75.3 mV |
 | peak_time, 2,220 e | 224 to 336 ns | **404 ns** | **530 ns** | 308 ns |
 | undershoot | ≤ 1 % | 0.54 % | 0 % | 0 % |
@@ -47,9 +44,9 @@ its reason.
 | csa_booster_stability | ≥ 45° | 86.7° | 86.3° | 88.3° |
 | shaper_stability | ≥ 45° | 113.6° | 112.7° | 108.9° |
 | shaper_booster_stability | ≥ 45° | 89.5° | 89.4° | 89.7° |
-| blr_stability | ≥ 45° | 62.0° | 66.0° | 52.8° |
-| active_power | ≤ 10 uW | 7.90 uW | | |
-| powerdown_current | ≤ 30 nA | | | 16.2 nA |
+| blr_stability | ≥ 45° | 62.0° | 66.0° | 53.0° |
+| active_power | ≤ 10 uW | 8.05 uW | | |
+| powerdown_current | ≤ 30 nA | | | 14.9 nA |
 | dispersion_low after trim, 50 samples | ≤ 60 e | 23.1 e | | |
 | dispersion_high after trim, 50 samples | ≤ 60 e | 28.8 e | | |
 | trim_range, 50 samples | all | all | | |
@@ -61,10 +58,10 @@ its reason.
 | model_enc, logic_bench, flow | | not built | | |
 
 Bold figures miss their limit. Before trim the thresholds spread 181 e (low) and 213 e (high)
-rms over the 50 samples. Stretch figures, which gate nothing: enc_stretch (≤ 100 e) 148 e at
-tt; tail (≤ 1 % at 2 us) 1.5 % at tt, 5.6 % at slow, 1.1 % at fast. The core configuration
-(`signoff run signoff/core.toml`) gives an ENC of 141 to 150 e on the extracted core alone and
-an area of 6,038 um².
+rms over the 50 samples. Stretch figures, which gate nothing: enc_stretch (≤ 100 e) 148.5 e at
+tt; tail (≤ 1 % at 2 us) 1.5 % at tt, 5.6 % at slow, 1.1 % at fast. In the same run the core
+configuration (`signoff run signoff/core.toml`) gives an ENC of 148.6, 142.1 and 150.9 e on the
+extracted core alone and an area of 6,038 um².
 
 ![pulses](doc/pulses.png) ![wake](doc/wake.png)
 
