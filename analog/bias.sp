@@ -88,30 +88,35 @@ xps2 rz pb s1 vdda sg13_lv_pmos w=0.5u l=3.7u $ two in series, about 52 na, trim
 xnzc rz rz rs vss sg13_lv_nmos w=1.65u l=8u ng=11 $ cascode diode, same fingers as xns
 xns rs rs vss vss sg13_lv_nmos w=1.65u l=8u ng=11 $ eleven fingers at 4.7 na
 
-* input replica, four fingers of the input device at its density, for a quarter of one
+* input replica, eight fingers of the input device at its density, for an eighth of one
 * finger's mismatch in rf
-xin din inr vdda vdda sg13_lv_pmos w=2u l=0.5u ng=4 $ four fingers of the input device
-xinsw inr pd din vdda sg13_lv_pmos w=2u l=1u ng=2 $ cuts the fingers in power-down
-xinf1 inr nbc inf vss sg13_lv_nmos w=1.5u l=1u ng=3 $ three vbnc units
-xinf2 inf nb vss vss sg13_lv_nmos w=1.5u l=4u ng=3 $ three vbn units, 300 na with the steered 100 na below
+xin din inr vdda vdda sg13_lv_pmos w=4u l=0.5u ng=8 $ eight fingers of the input device
+xinsw inr pd din vdda sg13_lv_pmos w=4u l=1u ng=4 $ cuts the fingers in power-down
+xinf1 inr nbc inf vss sg13_lv_nmos w=3.5u l=1u ng=7 $ seven vbnc units
+xinf2 inf nb vss vss sg13_lv_nmos w=3.5u l=4u ng=7 $ seven vbn units, 700 na with the steered 100 na below
 xinpd inr pd vss vss sg13_lv_nmos w=0.15u l=0.5u $ clamp
 
 * rf replica; in power-down nothing drives vrf
-xrf vrf vrf inr vdda sg13_lv_pmos w=0.3u l=4u $ same device as rf
+xrf vrf vrf inr vdda sg13_lv_pmos w=0.6u l=8u $ same device as rf, 4.8 um2 for its match
 xrfc1 vrf rz rfc1 vss sg13_lv_nmos w=0.15u l=8u $ cascode, five fingers in series
 xrfc2 rfc1 rz rfc2 vss sg13_lv_nmos w=0.15u l=8u $ cascode, five fingers in series
 xrfc3 rfc2 rz rfc3 vss sg13_lv_nmos w=0.15u l=8u $ cascode, five fingers in series
 xrfc4 rfc3 rz rfc4 vss sg13_lv_nmos w=0.15u l=8u $ cascode, five fingers in series
 xrfc5 rfc4 rz rfs vss sg13_lv_nmos w=0.15u l=8u $ cascode, five fingers in series
-xrfs1 rfs rs rfs1 vss sg13_lv_nmos w=0.15u l=8u $ five fingers in series, 0.93 na
-xrfs2 rfs1 rs rfs2 vss sg13_lv_nmos w=0.15u l=8u $ five fingers in series, 0.93 na
-xrfs3 rfs2 rs rfs3 vss sg13_lv_nmos w=0.15u l=8u $ five fingers in series, 0.93 na
-xrfs4 rfs3 rs rfs4 vss sg13_lv_nmos w=0.15u l=8u $ five fingers in series, 0.93 na
-xrfs5 rfs4 rs vss vss sg13_lv_nmos w=0.15u l=8u $ five fingers in series, 0.93 na
+xrfs1 rfs rs rfs1 vss sg13_lv_nmos w=0.3u l=8u ng=2 $ two wide, ten in series, 0.93 na; four times the area of one column of five
+xrfs2 rfs1 rs rfs2 vss sg13_lv_nmos w=0.3u l=8u ng=2 $ two wide, ten in series, 0.93 na; four times the area of one column of five
+xrfs3 rfs2 rs rfs3 vss sg13_lv_nmos w=0.3u l=8u ng=2 $ two wide, ten in series, 0.93 na; four times the area of one column of five
+xrfs4 rfs3 rs rfs4 vss sg13_lv_nmos w=0.3u l=8u ng=2 $ two wide, ten in series, 0.93 na; four times the area of one column of five
+xrfs5 rfs4 rs rfs5 vss sg13_lv_nmos w=0.3u l=8u ng=2 $ two wide, ten in series, 0.93 na; four times the area of one column of five
+xrfs6 rfs5 rs rfs6 vss sg13_lv_nmos w=0.3u l=8u ng=2 $ two wide, ten in series, 0.93 na; four times the area of one column of five
+xrfs7 rfs6 rs rfs7 vss sg13_lv_nmos w=0.3u l=8u ng=2 $ two wide, ten in series, 0.93 na; four times the area of one column of five
+xrfs8 rfs7 rs rfs8 vss sg13_lv_nmos w=0.3u l=8u ng=2 $ two wide, ten in series, 0.93 na; four times the area of one column of five
+xrfs9 rfs8 rs rfs9 vss sg13_lv_nmos w=0.3u l=8u ng=2 $ two wide, ten in series, 0.93 na; four times the area of one column of five
+xrfs10 rfs9 rs vss vss sg13_lv_nmos w=0.3u l=8u ng=2 $ two wide, ten in series, 0.93 na; four times the area of one column of five
 xcrf vrf vss cap_cmim w=8u l=8u $ 96 ff against csa_out and switch charge
 
 * precharge copies, joined to vrf while precharge is high
-xpre pre pre inr vdda sg13_lv_pmos w=15u l=4u ng=50 $ 50 copies of rf, density of the replica
+xpre pre pre inr vdda sg13_lv_pmos w=15.6u l=4u ng=26 $ copies at rf's width and half its length; 26 rather than 25 for the replica's vgs, 1.3 mv lower at the shorter length
 xxfer vrf precharge pre vss sg13_lv_nmos w=0.15u l=0.5u $ minimum charge
 xxdum vrf feb vrf vss sg13_lv_nmos w=0.15u l=0.25u $ dummy, half the channel of xxfer; no current path
 

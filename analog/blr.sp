@@ -80,7 +80,7 @@ xcr vint sum cap_cmim w=1.63u l=1.63u $ 4 ff
 xv vint agb oa vdda sg13_lv_pmos w=0.15u l=0.13u $ vint at oa while preset
 
 * dc transconductor: vint against oa, 0.5 na tail, each side divided by 48 into sum, about
-* 0.15 ns, a tenth of the proportional path's crossover with cr; it holds vint near oa and
+* 0.15 na/v, a tenth of the proportional path's crossover with cr; it holds vint near oa and
 * supplies the summing node's leakage, up to 5 pa either way. the pa
 * mirrors are thick-oxide devices, because a thin-oxide nmos carries about 1 na at vgs = 0 at ff
 * and 70 c, and a thin-oxide pmos about 10 pa

@@ -21,7 +21,7 @@ xcf1 in out cap_cmim w=1.15u l=1.15u
 xcf2 in out cap_cmim w=1.15u l=1.15u
 xcf3 in cfm cap_cmim w=1.15u l=1.15u
 xcf4 cfm out cap_cmim w=1.15u l=1.15u
-xmrf out vrf in vdda sg13_lv_pmos w=0.3u l=4u ng=1 $ rf, 28 mohm at zero vds from the replica gate; source on the input, so a pulse saturates it
+xmrf out vrf in vdda sg13_lv_pmos w=0.6u l=8u ng=1 $ rf, 28 mohm at zero vds from the replica gate; source on the input, so a pulse saturates it; 4.8 um2 against its replica
 xcinj in inj cap_cmim w=1.15u l=1.15u $ cinj 2.2 ff, one unit, top plate on the input like cf; 1.14 um is under the 1.3 um2 that a mim needs
 
 * reset across cf

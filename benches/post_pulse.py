@@ -21,7 +21,7 @@ def heights(t, v, start):
 
 def main():
     columns = table.read(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "pulse.txt",
-                         needed=["v(shaped)", "v(qint)"])
+                         needed=["v(shaped)", "v(qint)", "v(qmim)"])
     t, v = columns["time"], columns["v(shaped)"]
     peaks = {}
     for charge, start in CHARGES:
@@ -40,7 +40,9 @@ def main():
     injected = table.at(t, columns["v(qint)"], STEP)
     step_height = heights(t, v, STEP)[0]
     current_height = heights(t, v, CURRENT)[0]
+    device = table.at(t, columns["v(qmim)"], STEP)
     print(f"inj_e = {injected / ELECTRON:.1f}")
+    print(f"inj_device_e = {device / ELECTRON:.1f}")
     print(f"inj_peak_mv = {step_height * 1e3:.3f}")
     print(f"inj_current_peak_mv = {current_height * 1e3:.3f}")
     print(f"inj_error_pct = {100 * abs(step_height - current_height) / current_height:.3f}")

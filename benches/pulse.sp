@@ -22,20 +22,26 @@ i2220 vss in pulse(0 {2220*q_e/10n} 20u 0.1n 0.1n 9.9n 1)
 i4400 vss in pulse(0 {4400*q_e/10n} 24u 0.1n 0.1n 9.9n 1)
 
 * calibration: the 178 mv step on inj at 28 us, then at 32 us a current pulse of the charge that
-* the step puts through a copy of cinj at this corner (the copy and its integrator are instruments)
+* the step puts into in through the drawn cinj at this corner, from a copy of the core whose in is
+* held and whose other ports are grounded; a copy of the bare cinj device gives the charge of the
+* device alone (the copies and their integrators are instruments)
 vqs qstep 0 pwl(0 0 1u 0 1.002u {inj_step})
-xcq qcap qstep cap_cmim w=1.15u l=1.15u
-vqm qcap 0 0
+xcq 0 0 0 0 0 0 0 0 qin 0 qstep 0 0 0 0 0 0 0 0 0 0 0 core
+vqm qin 0 0
 bqi 0 qint i = i(vqm)
 cqi qint 0 1
+xcm qcap qstep cap_cmim w=1.15u l=1.15u
+vqc qcap 0 0
+bqm 0 qmim i = i(vqc)
+cqm qmim 0 1
 vqg qgate 0 pulse(0 1 32u 0.1n 0.1n 9.9n 1)
 bcal vss in i = v(qint) / 10n * v(qgate)
 
 .control
 set wr_singlescale
 set wr_vecnames
-save shaped qint
+save shaped qint qmim
 tran 2n 36u 0 10n
-wrdata pulse.txt v(shaped) v(qint)
+wrdata pulse.txt v(shaped) v(qint) v(qmim)
 .endc
 .end

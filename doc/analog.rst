@@ -119,7 +119,7 @@ Port                               Direction Function
 vdda, vss                          supply    1.2 V analog supply and ground
 in                                 in        sensor bump
 inj                                in        calibration step into Cinj (one MIM unit,
-                                             about 2.2 fF)
+                                             about 2.2 fF, and 0.15 fF drawn beside it)
 vbl                                in        baseline reference, 0.60 to 0.70 V
 vthl, vthh                         in        lower and upper thresholds
 tl0..tl3, th0..th3                 in        trim codes, offset binary (code 15 puts all
@@ -161,10 +161,12 @@ vbn_dach sg13_lv_nmos 0.15/8 um, source at vss, for    4 nA
          the upper trim DAC only
 vrf      gate of Rf, from a diode-connected Rf         0.93 nA in the
          replica whose source sits on a replica of     Rf replica
-         four input fingers
+         eight input fingers
 ======== ============================================= ================
 
-The Rf gate precharge joins vrf to 50 copies of Rf while ``fe_reset`` is high. The input
+The Rf gate precharge joins vrf to 26 diode-connected devices at Rf's width and half its
+length while ``fe_reset`` is high; they carry the current of 50 replicas at the replica's
+density and charge as fast as copies of the earlier 0.3/4 um Rf did. The input
 replica's 100 nA share comes from two half-unit sinks that are steered between the replica
 and the copies and never switched off, so the input replica, the core and the lines see no
 step at either edge. During the wake phase both sinks feed the copies, which puts vrf at

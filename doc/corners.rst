@@ -72,7 +72,9 @@ and each stands in ``signoff/pending``:
   differ only in the passives' corner, which alone moves the peak by 77 ns.
 - wake_settle misses at all four, by 0.6 to 3.4 us. The baseline is still 3 to 5 mV above
   its final value 10 us after the release of pd at every corner.
-- calibration misses at all four, by 1.6 to 3.0 %.
+- calibration misses at all four, by 1.6 to 3.0 %, against the bare MIM device's charge. The
+  pulse bench now takes its reference from the drawn Cinj (see doc/design_notes.rst,
+  "Calibration charge and the drawn core"); the crossings were not run again with it.
 
 The undershoot row is met at all four corners with the longer hold (0.61 % at ff_wcs). With
 the earlier hold of about 1.5 us, the run of commit 58a814d missed it at ff_hot_low (5.0 %),

@@ -128,6 +128,10 @@ Baseline shift under trains
   the product's. The row stays open at typical and slow, where the tail at 2 us is 1.5 and
   5.6 % of the peak, and the next step is that tail, which belongs to the CSA's return and
   not to the restorer.
+  After the larger Rf (see "Gain and peak time under mismatch"), the shift bench gives 163 e
+  at typical, and the rate bench counts every pulse at typical and fast and loses one
+  2,220 e pulse at slow; a run at slow before the precharge copies were changed counted all
+  eight, so that loss sits on the edge.
 
 Calibration charge and the drawn core
   The pulse bench on the extracted core put the inj pulse 27 % above a current pulse of
@@ -140,7 +144,53 @@ Calibration charge and the drawn core
   core's coupling is the larger part. The error also moved with the restorer's hold: with
   the hold at about 3 us the extracted core gives 7.18, 8.14 and 8.28 % (from 5.99, 4.80
   and 10.26 %), so the two pulses of the bench likely meet the restorer in different states,
-  which was not traced. Two attempts are recorded; the row stays open.
+  which was not traced. Two attempts are recorded.
+
+  Third attempt, on the bench's reference charge. The 0.15 fF runs between the same two
+  nets as the MIM unit, so it is part of Cinj as drawn, and a calibration is right only if
+  the datasheet states the drawn charge. The bench took its charge from a bare copy of the
+  MIM device. Its instrument is now a second copy of the core, whose in is held by a
+  source and whose other ports are grounded, and it integrates the current into in
+  under the same step. The bare device's charge is still printed (inj_device_e). On the
+  extracted core at tt, slow and fast (``signoff sim signoff/sabcountpixel.toml pulse
+  --corner C`` on the tree of this change), the step puts 2,579, 2,799 and 2,359 e into
+  in, against 2,408, 2,628 and 2,188 e for the bare device, and the error is 1.53, 0.49
+  and 0.82 %. The restorer's state was probed at tt by moving the current pulse: at 28 us
+  (right after the 4,400 e pulse), 32 us and 36 us its peak is 76.1, 77.5 and 76.9 mV, about
+  1 % apart, so the state accounts for little of the earlier error. The row is met, and
+  the datasheet quotes the drawn charge.
+
+Gain and peak time under mismatch
+  The pulse bench with five fixed-seed mismatch samples at tt (rows gain_mismatch and
+  peak_time_mismatch, sigma over mean at most 5 %) gave 5.35 and 4.70 % on the extracted
+  core, and 6.84 and 6.47 % on the schematic, whose samples draw differently. Peak and peak
+  time rose together from sample to sample, which points at Rf: a longer CSA decay gives a
+  later and higher peak. Rf is set by three pairs: Rf against its replica (0.3/4 um each),
+  the input device against its four-finger replica, whose gate is the replica's source, and
+  the 0.93 nA sink against its diode. Paired schematic runs with the same seeds:
+
+  1. Rf and its replica at 0.6/8 um, four times the area at the same W/L: 5.00 and 5.61 %.
+  2. Bias only, the input replica at eight fingers and the sink four times larger as one
+     column of five 0.3/16 um devices: 5.64 and 5.27 %, but the peak time moved from 374 to
+     406 ns, since a 0.3 um device is not twice a 0.15 um one, and the sink's current fell.
+  3. Both: 3.53 and 3.35 %, with the same shift of the peak time.
+  4. As 3, with the sink built from the 0.15/8 um device of before, two wide and ten in
+     series, so that its ratio to the diode is unchanged: 4.07 and 4.30 %, with the peak
+     time at 379 ns.
+
+  Change 4 is the product's; it redraws Rf in the core and adds 0.4 uA to the input
+  replica. On the extracted core at tt it gives 3.42 and 3.67 %, a peak of 74.0 mV at
+  411 ns (70.0 mV at 404 ns before), 143.1 e of ENC (148.5 e), 8.51 uW (8.05 uW) and an Rf
+  gate error of 0.013 % at the end of the wake (0.37 %) (``signoff sim
+  signoff/sabcountpixel.toml BENCH --corner tt``, pulse with ``--samples 5``).
+
+  The larger Rf broke the Rf gate precharge at slow: its 50 copies of the old 0.3/4 um
+  device sat 5.2 mV of vgs away from the new replica there (8.0 mV at fast, 0.3 mV at tt),
+  and the wake bench at slow gave an Rf gate error of 1.70 % against the row's 1 %. Copies
+  of the new 0.6/8 um device would charge four times slower at the same density. The copies
+  are now 0.6/4 um, 26 of them in place of 25, which puts their vgs within 0.3 mV of the
+  replica's at every corner (an operating-point run of the two devices) and keeps their
+  speed: 0.33, 0.56 and 0.18 % at tt, slow and fast (25 copies gave 0.57, 1.01 and 0.36 %).
 
 Summing-node leakage
   The shaper's input gate leaks about 3 pA at typical through its thin oxide, and an nmos

@@ -220,8 +220,10 @@ schematics, unless another run is named.
        impedance, prints the charge that Cinj injects at that corner and compares the peak
        with a current pulse of that charge.
      - pulse bench (row calibration: 7.18, 8.14 and 8.28 % after the hold was lengthened,
-       5.99, 4.80 and 10.26 % in the run of dac670a, missed); the coupling of inj to in in
-       the drawn core was reduced from 0.33 to 0.15 fF
+       5.99, 4.80 and 10.26 % in the run of dac670a, missed, against the bare MIM device's
+       charge); the coupling of inj to in in the drawn core was reduced from 0.33 to
+       0.15 fF, and the bench now takes the charge through Cinj as drawn: 1.53, 0.49 and
+       0.82 %, met (single-corner runs on the extracted core)
    * - 22
      - CI took 35 to 38 minutes, 29 of them in the rate bench at typical.
      - minor
@@ -239,9 +241,11 @@ schematics, unless another run is named.
        from pixel to pixel through the one-finger replicas of Rf.
      - critical
      - Each mismatch sample takes its own gain from pulses of known charge after a wake and
-       finds its trip points in electrons. The input replica has four fingers.
+       finds its trip points in electrons. The input replica has eight fingers, and Rf
+       and its replica are drawn at 0.6/8 um.
      - trim bench, 50 fixed seeds (rows dispersion_low 21.9 e, dispersion_high 29.1 e,
-       trim_range met; untrimmed 181 and 214 e)
+       trim_range met; untrimmed 181 and 214 e, before the larger replicas); pulse bench,
+       five fixed seeds (rows gain_mismatch and peak_time_mismatch)
    * - 25
      - A blank sized from the edge of a 2,220 e pulse is too short for a near-threshold
        pulse, which crosses vthl at its peak, and a longer blank outlasts the clock edges

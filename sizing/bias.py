@@ -21,7 +21,8 @@ CASCODE_N = ("nmos", 1.0, 0.5, 100e-9)
 UNIT_P = ("pmos", 4.0, 0.5, 100e-9)
 DAC_N = ("nmos", 8.0, 0.15, 2e-9)
 FINGER_P = ("pmos", 0.5, 0.5, 100e-9)
-RF_P = ("pmos", 4.0, 0.3, None)
+RF_P = ("pmos", 8.0, 0.6, None)
+COPY_P = ("pmos", 4.0, 0.6, None)
 RF_OHM = 28e6
 RATIO = 8
 
@@ -80,14 +81,15 @@ def main():
         print(f"rf          isat = ut / 28 Mohm = {saturation * 1e9:.2f} nA, vsg {rf['vgs']:.3f} V"
               f" without body effect, gm/id {rf['gm_id']:.1f}")
         if corner == "tt":
-            sink = 52e-9 / 11 / 5
-            print(f"rf sink     52 nA into 11 fingers, 5 fingers in series: {sink * 1e9:.2f} nA")
-            copies = 50e-9 / sink
-            print(f"precharge   50 nA steered to the copies: {copies:.0f} copies for equal density"
-                  " (50 after simulation)")
-            gate = rf["gm_id"] * saturation / (2 * math.pi * rf["ft_hz"])
+            sink = 52e-9 / 11 * 2 / 10
+            print(f"rf sink     52 nA into 11 fingers, 2 wide and 10 in series: {sink * 1e9:.2f} nA")
+            copies = 50e-9 / (2 * sink)
+            print(f"precharge   50 nA steered to copies at half rf's length: {copies:.1f} copies for equal"
+                  " density (26 after simulation, for the shorter device's vgs)")
+            copy = point(COPY_P[0], COPY_P[1], COPY_P[2], 2 * saturation, corner)
+            gate = copy["gm_id"] * 2 * saturation / (2 * math.pi * copy["ft_hz"])
             print(f"            one copy: cgg {gate * 1e15:.1f} fF, cgg / gm"
-                  f" = {gate / (rf['gm_id'] * saturation) * 1e9:.0f} ns")
+                  f" = {gate / (copy['gm_id'] * 2 * saturation) * 1e9:.0f} ns")
             line_load = 45 * 2.0 * 6e-15 * 2 / 3
             print(f"vbn line    about {line_load * 1e15:.0f} fF of gates on one unit diode:"
                   f" tau = {line_load / (unit['gm_id'] * 100e-9) * 1e9:.0f} ns")
