@@ -46,7 +46,8 @@ set wr_singlescale
 set wr_vecnames
 if $?stability_ac
   alter vhold dc = $hold_offset
-  * newton from the nodesets alone, with no fallback
+  * newton from the nodesets alone, with no fallback, and up to 1000 iterations in place of 100
+  option itl1=1000
   optran 1 0 0 0 1e-6 0
   op
   if $sim_status <> 0

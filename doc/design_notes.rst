@@ -338,6 +338,17 @@ Time reversal in the co-simulation
   needs finer) the wake bench at slow runs through. The exact sequence of events that
   reversed time was not traced.
 
+Newton's iteration limit in the stability bench
+  With the larger Rf, the copy with the planted half-size cint found no operating point at
+  slow: newton from the wake's nodesets stopped at ngspice's 100 iterations with the last two
+  iterates nearly equal, so signoff could not judge the fault, though the
+  copy's restorer margin was 28.4° at tt and 17.8° at fast. In that copy the restorer's dc
+  transconductor sits 47 mV off balance at the end of the wake (13 mV in the product), near
+  the end of its tanh. The bench now allows 1000 iterations, still with no gmin or source
+  stepping, and the copy gives 33.9° at slow with its operating point within the bench's
+  tolerances of the wake's last point. A reset before the op let it converge only because
+  it dropped the hold instrument's offset, and gmin and source stepping did not help.
+
 Loop gain sign and stray ac
   The stability bench first read every phase margin 180° off (the double-injection formula
   gives the return ratio, which is positive for negative feedback) and then read every loop
