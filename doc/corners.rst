@@ -24,7 +24,8 @@ only) and the other blocks from their schematics, outside CI. The count, pulse a
 benches were run by ``signoff sim crossings/crossings.toml`` on the tree of the commit that
 lengthened the restorer's hold to about 3 us, four runs at a time. The start-up, noise,
 stability and dac benches come from one ``make -j4 crossings`` on commit 58a814d and were not
-rerun after the hold was changed.
+rerun after the hold was changed. None of them was run again after the larger Rf and input
+replica of commit a77fc5c, which was checked at tt, slow and fast only.
 
 Results
 -------

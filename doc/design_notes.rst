@@ -180,9 +180,9 @@ Gain and peak time under mismatch
 
   Change 4 is the product's; it redraws Rf in the core and adds 0.4 uA to the input
   replica. On the extracted core at tt it gives 3.42 and 3.67 %, a peak of 74.0 mV at
-  411 ns (70.0 mV at 404 ns before), 143.1 e of ENC (148.5 e), 8.51 uW (8.05 uW) and an Rf
-  gate error of 0.013 % at the end of the wake (0.37 %) (``signoff sim
-  signoff/sabcountpixel.toml BENCH --corner tt``, pulse with ``--samples 5``).
+  411 ns (70.0 mV at 404 ns before), 143.1 e of ENC (148.5 e) and 8.51 uW (8.05 uW)
+  (``signoff sim signoff/sabcountpixel.toml BENCH --corner tt``, pulse with
+  ``--samples 5``). The CI run of commit 1495489 gives 3.43 and 3.63 %.
 
   The larger Rf broke the Rf gate precharge at slow: its 50 copies of the old 0.3/4 um
   device sat 5.2 mV of vgs away from the new replica there (8.0 mV at fast, 0.3 mV at tt),

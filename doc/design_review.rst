@@ -63,9 +63,9 @@ the design solves a case differently from the plan, the fix column says so.
      - The Rf gate node, railed in power-down, slews about 0.8 V at 1 nA: 17 us at typical,
        so the CSA has no dc feedback for most of the wake.
      - major
-     - The Rf gate is precharged from 50 copies of the replica at its own current density
-       while fe_reset is high, after a short wake phase that lands it just below its final
-       value from any start.
+     - The Rf gate is precharged from 26 devices at Rf's width, which carry the current of
+       50 replicas at the replica's density, while fe_reset is high, after a short wake
+       phase that lands it just below its final value from any start.
      - wake bench (vrf_error_pct, row rf_gate_wake); start-up bench
    * - 7
      - Arming qualified only the fall of hit_l, so a pulse that rose before arming and fell

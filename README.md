@@ -18,7 +18,7 @@ out serially. The analog chain powers down between frames and wakes in a fixed s
 
 ## Results
 
-Figures from the CI run of commit 886b8ab on a clean clone (`signoff run` of each configuration
+Figures from the CI run of commit 1495489 on a clean clone (`signoff run` of each configuration
 inside `.ci/run`), with the CSA and shaper core drawn and extracted (capacitance only) and the
 other blocks from their schematics, at tt (1.2 V, 27 °C), slow (ss, 1.08 V, -20 °C) and fast
 (ff, 1.32 V, 70 °C). Limits are the specification's and the project's own rows. A missed
@@ -31,39 +31,46 @@ figure stands in `signoff/pending` with its reason.
 | count_below, 4 × 700 e | 0 | 0 | 0 | 0 |
 | count_above, 4 × 4,400 e | 0 | 0 | 0 | 0 |
 | count_wake, three pulses before arming | 0 | 0 | 0 | 0 |
-| enc | ≤ 180 e | 148.5 e | 142.1 e | 150.7 e |
-| peak, 2,220 e | 35 to 120 mV | 70.0 mV | 64.5 mV | 75.3 mV |
-| peak_time, 2,220 e | 224 to 336 ns | **404 ns** | **530 ns** | 308 ns |
-| undershoot | ≤ 1 % | 0.54 % | 0 % | 0 % |
+| enc | ≤ 180 e | 143.0 e | 137.2 e | 144.0 e |
+| peak, 2,220 e | 35 to 120 mV | 73.9 mV | 67.9 mV | 80.9 mV |
+| peak_time, 2,220 e | 224 to 336 ns | **411 ns** | **533 ns** | 314 ns |
+| gain_mismatch, 2,220 e peak, 5 samples | σ/mean ≤ 5 % | 3.43 % | | |
+| peak_time_mismatch, 5 samples | σ/mean ≤ 5 % | 3.63 % | | |
+| undershoot | ≤ 1 % | 0.49 % | 0 % | 0 % |
 | linearity, 700 to 4,400 e rising | 1 | 1 | 1 | 1 |
-| above_window, 4,400 e over 3,000 e | ≥ 20 mV | 64.9 mV | 62.7 mV | 66.1 mV |
-| wake_settle | ≤ 10 us | **11.9 us** | **13.8 us** | 9.6 us |
-| rf_gate_wake | ≤ 1 % | 0.37 % | 0.53 % | 0.23 % |
-| startup | ≤ 5 us | 1.02 us | 1.31 us | 0.70 us |
-| csa_stability | ≥ 45° | 90.4° | 93.3° | 85.5° |
-| csa_booster_stability | ≥ 45° | 86.7° | 86.3° | 88.3° |
-| shaper_stability | ≥ 45° | 113.6° | 112.7° | 108.9° |
+| above_window, 4,400 e over 3,000 e | ≥ 20 mV | 65.5 mV | 61.8 mV | 67.7 mV |
+| wake_settle | ≤ 10 us | **12.0 us** | **13.9 us** | 9.5 us |
+| rf_gate_wake | ≤ 1 % | 0.33 % | 0.56 % | 0.18 % |
+| startup | ≤ 5 us | 1.03 us | 1.34 us | 0.73 us |
+| csa_stability | ≥ 45° | 87.5° | 92.4° | 79.2° |
+| csa_booster_stability | ≥ 45° | 87.5° | 86.8° | 89.6° |
+| shaper_stability | ≥ 45° | 114.1° | 113.6° | 107.8° |
 | shaper_booster_stability | ≥ 45° | 89.5° | 89.4° | 89.7° |
 | blr_stability | ≥ 45° | 62.0° | 66.0° | 53.0° |
-| active_power | ≤ 10 uW | 8.05 uW | | |
-| powerdown_current | ≤ 30 nA | | | 14.9 nA |
-| dispersion_low after trim, 50 samples | ≤ 60 e | 23.1 e | | |
-| dispersion_high after trim, 50 samples | ≤ 60 e | 28.8 e | | |
+| active_power | ≤ 10 uW | 8.51 uW | | |
+| powerdown_current | ≤ 30 nA | | | 15.8 nA |
+| dispersion_low after trim, 50 samples | ≤ 60 e | 22.2 e | | |
+| dispersion_high after trim, 50 samples | ≤ 60 e | 26.6 e | | |
 | trim_range, 50 samples | all | all | | |
 | early_pulse | 0 lost | 0 | | |
 | rate_count, noisy trains | 0 lost | 0 | **1** | 0 |
-| rate_shift, 2,220 e and 4,400 e trains | ≤ 60 e | **175 e** | **568 e** | 57 e |
-| calibration, inj against a current pulse | ≤ 5 % | **7.18 %** | **8.14 %** | **8.28 %** |
+| rate_shift, 2,220 e and 4,400 e trains | ≤ 60 e | **163 e** | **521 e** | 54 e |
+| calibration, inj against a current pulse of the drawn Cinj's charge | ≤ 5 % | 1.38 % | 0.37 % | 0.75 % |
 | logic_directed, logic_reset (RTL) | 0 | 0 | | |
 | model_enc, logic_bench, flow | | not built | | |
 
-Bold figures miss their limit. Before trim the thresholds spread 181 e (low) and 213 e (high)
-rms over the 50 samples. Stretch figures, which gate nothing: enc_stretch (≤ 100 e) 148.5 e at
-tt; tail (≤ 1 % at 2 us) 1.5 % at tt, 5.6 % at slow, 1.1 % at fast. In the same run the core
-configuration (`signoff run signoff/core.toml`) gives an ENC of 148.6, 142.1 and 150.9 e on the
-extracted core alone and an area of 6,038 um².
+Bold figures miss their limit. Before trim the thresholds spread 192 e (low) and 172 e (high)
+rms over the 50 samples. The step on inj puts 2,579, 2,799 and 2,359 e into in through Cinj as
+drawn at tt, slow and fast (2,408, 2,628 and 2,188 e through the MIM device alone; the rest is
+0.15 fF drawn between the same nets). Stretch figures, which gate nothing: enc_stretch
+(≤ 100 e) 143.0 e at tt; tail (≤ 1 % at 2 us) 1.5 % at tt, 5.0 % at slow, 1.0 % at fast. In
+the same run the core configuration (`signoff run signoff/core.toml`) gives an ENC of 143.1,
+137.2 and 143.7 e on the extracted core alone and an area of 6,038 um².
 
 ![pulses](doc/pulses.png) ![wake](doc/wake.png)
+
+Both plots are drawn by `doc/plots.py` from the pulse and wake runs at tt of the same CI run,
+with the core extracted.
 
 ## Set-up
 
