@@ -86,10 +86,11 @@ def main():
             copies = 50e-9 / (2 * sink)
             print(f"precharge   50 nA steered to copies at half rf's length: {copies:.1f} copies for equal"
                   " density (26 after simulation, for the shorter device's vgs)")
-            copy = point(COPY_P[0], COPY_P[1], COPY_P[2], 2 * saturation, corner)
-            gate = copy["gm_id"] * 2 * saturation / (2 * math.pi * copy["ft_hz"])
-            print(f"            one copy: cgg {gate * 1e15:.1f} fF, cgg / gm"
-                  f" = {gate / (copy['gm_id'] * 2 * saturation) * 1e9:.0f} ns")
+            copy_current = 2 * saturation
+            copy = point(COPY_P[0], COPY_P[1], COPY_P[2], copy_current, corner)
+            gm = copy["gm_id"] * copy_current
+            gate = gm / (2 * math.pi * copy["ft_hz"])
+            print(f"            one copy: cgg {gate * 1e15:.1f} fF, cgg / gm = {gate / gm * 1e9:.0f} ns")
             line_load = 45 * 2.0 * 6e-15 * 2 / 3
             print(f"vbn line    about {line_load * 1e15:.0f} fF of gates on one unit diode:"
                   f" tau = {line_load / (unit['gm_id'] * 100e-9) * 1e9:.0f} ns")
