@@ -146,19 +146,20 @@ Calibration charge and the drawn core
   and 10.26 %), so the two pulses of the bench likely meet the restorer in different states,
   which was not traced. Two attempts are recorded.
 
-  Third attempt, on the bench's reference charge. The 0.15 fF runs between the same two
-  nets as the MIM unit, so it is part of Cinj as drawn, and a calibration is right only if
-  the datasheet states the drawn charge. The bench took its charge from a bare copy of the
-  MIM device. Its instrument is now a second copy of the core, whose in is held by a
-  source and whose other ports are grounded, and it integrates the current into in
-  under the same step. The bare device's charge is still printed (inj_device_e). On the
-  extracted core at tt, slow and fast (``signoff sim signoff/sabcountpixel.toml pulse
-  --corner C`` on the tree of this change), the step puts 2,579, 2,799 and 2,359 e into
-  in, against 2,408, 2,628 and 2,188 e for the bare device, and the error is 1.53, 0.49
-  and 0.82 %. The restorer's state was probed at tt by moving the current pulse: at 28 us
+  Third attempt, on the bench's reference charge. The 0.15 fF runs between the same two nets
+  as the MIM unit, so it is part of Cinj as drawn, and a calibration is right only if the
+  datasheet states the drawn charge. The bench took its charge from a bare copy of the MIM
+  device. Its instrument is now a second copy of the core, whose in is held by a source and
+  whose other ports are grounded, and it integrates the current into in under the same step.
+  The bare device's charge is still printed (inj_device_e). Before the larger Rf below, on
+  the extracted core at tt, slow and fast (``signoff sim signoff/sabcountpixel.toml pulse
+  --corner C`` on the tree of this change), the step puts 2,579, 2,799 and 2,359 e into in,
+  against 2,408, 2,628 and 2,188 e for the bare device, and the error is 1.53, 0.49 and
+  0.82 %; the CI run of commit 1495489 gives 1.38, 0.37 and 0.75 %. The restorer's state was
+  probed in three single runs at tt, extracted core, by moving the current pulse: at 28 us
   (right after the 4,400 e pulse), 32 us and 36 us its peak is 76.1, 77.5 and 76.9 mV, about
-  1 % apart, so the state accounts for little of the earlier error. The row is met, and
-  the datasheet quotes the drawn charge.
+  1 % apart, so the state accounts for little of the earlier error. The row is met, and the
+  datasheet quotes the drawn charge.
 
 Gain and peak time under mismatch
   The pulse bench with five fixed-seed mismatch samples at tt (rows gain_mismatch and
@@ -190,7 +191,8 @@ Gain and peak time under mismatch
   of the new 0.6/8 um device would charge four times slower at the same density. The copies
   are now 0.6/4 um, 26 of them in place of 25, which puts their vgs within 0.3 mV of the
   replica's at every corner (an operating-point run of the two devices) and keeps their
-  speed: 0.33, 0.56 and 0.18 % at tt, slow and fast (25 copies gave 0.57, 1.01 and 0.36 %).
+  speed: 0.33, 0.56 and 0.18 % at tt, slow and fast (25 copies gave 0.57, 1.01 and 0.36 %),
+  from ``signoff sim signoff/sabcountpixel.toml wake --corner C`` with the core extracted.
 
 Summing-node leakage
   The shaper's input gate leaks about 3 pA at typical through its thin oxide, and an nmos
@@ -340,14 +342,16 @@ Time reversal in the co-simulation
 
 Newton's iteration limit in the stability bench
   With the larger Rf, the copy with the planted half-size cint found no operating point at
-  slow: newton from the wake's nodesets stopped at ngspice's 100 iterations with the last two
-  iterates nearly equal, so signoff could not judge the fault, though the
-  copy's restorer margin was 28.4° at tt and 17.8° at fast. In that copy the restorer's dc
+  slow: newton from the wake's nodesets stopped at ngspice's 100 iterations with the last
+  two iterates nearly equal, so signoff could not judge the fault, though the copy's
+  restorer margin was 28.4° at tt and 17.8° at fast. In that copy the restorer's dc
   transconductor sits 47 mV off balance at the end of the wake (13 mV in the product), near
   the end of its tanh. The bench now allows 1000 iterations, still with no gmin or source
-  stepping, and the copy gives 33.9° at slow with its operating point within the bench's
-  tolerances of the wake's last point. A reset before the op let it converge only because
-  it dropped the hold instrument's offset, and gmin and source stepping did not help.
+  stepping, and the copy gives 33.9° at slow (``signoff sim ... stability --corner slow`` on
+  the patched copy, core extracted, and the faults check of the CI run of commit 1495489)
+  with its operating point within the bench's tolerances of the wake's last point. A reset
+  before the op let it converge only because it dropped the hold instrument's offset, and
+  gmin and source stepping did not help.
 
 Loop gain sign and stray ac
   The stability bench first read every phase margin 180° off (the double-injection formula
