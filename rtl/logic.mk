@@ -11,9 +11,12 @@ LOGIC_BUILD := build/logic
 LOGIC_RTL := rtl/pixel_logic.sv
 LOGIC_COSIM_RTL := $(LOGIC_RTL) rtl/pixel_cosim.sv
 LOGIC_TESTS := tb_arming tb_powerdown tb_readout tb_reset
+LOGIC_RANDOM := tb_random
+LOGIC_BENCHES := $(LOGIC_TESTS:%=$(LOGIC_BUILD)/%.vvp) $(LOGIC_BUILD)/$(LOGIC_RANDOM).vvp
+LOGIC_RUN := VVP="$(VVP)" sh tests/logic/run_benches.sh
 LOGIC_COSIM_RUN := $(LOGIC_BUILD)/cosim_smoke
 
-.PHONY: logic test-logic test-cosim
+.PHONY: logic logic-bench test-logic test-cosim
 
 logic: $(LOGIC_BUILD)/pixel_cosim.vvp
 
@@ -25,28 +28,17 @@ $(LOGIC_BUILD)/tb_%.vvp: tests/logic/tb_%.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s tb_$* -o $@ $(LOGIC_RTL) $<
 
-# every bench runs even after a failure, and each must end with its PASS line; a bench
-# that ends without one counts as at least one failure
-test-logic: $(LOGIC_TESTS:%=$(LOGIC_BUILD)/%.vvp)
-	@failed=0; checks=0; failures=0; unknowns=0; \
-	for test in $(LOGIC_TESTS); do \
-		$(VVP) -n $(LOGIC_BUILD)/$$test.vvp > $(LOGIC_BUILD)/$$test.log 2>&1; \
-		status=$$?; \
-		n=$$(sed -n 's/^checks = \([0-9]*\)$$/\1/p' $(LOGIC_BUILD)/$$test.log); checks=$$((checks + $${n:-0})); \
-		f=$$(sed -n 's/^failures = \([0-9]*\)$$/\1/p' $(LOGIC_BUILD)/$$test.log); \
-		u=$$(sed -n 's/^reset_unknowns = \([0-9]*\)$$/\1/p' $(LOGIC_BUILD)/$$test.log); unknowns=$$((unknowns + $${u:-0})); \
-		if [ $$status -eq 0 ] && grep -qx "PASS $$test" $(LOGIC_BUILD)/$$test.log; then \
-			echo "PASS $$test"; \
-		else \
-			grep -E '^FAIL ' $(LOGIC_BUILD)/$$test.log || echo "FAIL $$test (exit $$status, no PASS line)"; \
-			failed=1; [ "$${f:-0}" -gt 0 ] || f=1; \
-		fi; \
-		failures=$$((failures + $${f:-0})); \
-	done; \
-	echo "directed_checks = $$checks"; \
-	echo "directed_failures = $$failures"; \
-	echo "reset_unknowns = $$unknowns"; \
-	exit $$failed
+$(LOGIC_BUILD)/tb_random.vvp: tests/logic/tb_random.sv tests/logic/pixel_reference.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s tb_random -o $@ $(LOGIC_RTL) tests/logic/pixel_reference.sv $<
+
+# the figures alone, with a zero exit whenever every bench printed its summary
+logic-bench: $(LOGIC_BENCHES)
+	@$(LOGIC_RUN) $(LOGIC_BUILD) $(LOGIC_RANDOM) $(LOGIC_TESTS)
+
+# the same run, failing on any failure or unknown
+test-logic: $(LOGIC_BENCHES)
+	@$(LOGIC_RUN) --verdict $(LOGIC_BUILD) $(LOGIC_RANDOM) $(LOGIC_TESTS)
 
 test-cosim: $(LOGIC_BUILD)/pixel_cosim.vvp benches/pixel_logic.inc tests/logic/cosim_smoke.sp
 	@rm -rf $(LOGIC_COSIM_RUN)

@@ -59,21 +59,27 @@ module pixel_logic (
     // Each flag is the difference of two flops. The set flop moves on a rising
     // edge while the window is open, and the clear flop follows it on the
     // falling hit_l that samples the flag, so both flags clear on the same edge
-    // as the count.
+    // as the count. All four are held clear while the window is closed, so a
+    // veto from a lone hit_h cannot outlive a power-down. The hold is released
+    // by the clk edge that ends the blank, which is timed against the hits in
+    // the same way as window_open itself.
+    logic window_closed;
     logic started_set, started_clear, started;
     logic veto_set, veto_clear, veto;
     logic qualified;
 
-    always_ff @(posedge hit_l or negedge rst_n)
-        if (!rst_n)           started_set <= 1'b0;
-        else if (window_open) started_set <= ~started_clear;
+    assign window_closed = ~window_open;
 
-    always_ff @(posedge hit_h or negedge rst_n)
-        if (!rst_n)           veto_set <= 1'b0;
-        else if (window_open) veto_set <= ~veto_clear;
+    always_ff @(posedge hit_l or posedge window_closed)
+        if (window_closed) started_set <= 1'b0;
+        else               started_set <= ~started_clear;
 
-    always_ff @(negedge hit_l or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge hit_h or posedge window_closed)
+        if (window_closed) veto_set <= 1'b0;
+        else               veto_set <= ~veto_clear;
+
+    always_ff @(negedge hit_l or posedge window_closed)
+        if (window_closed) begin
             started_clear <= 1'b0;
             veto_clear    <= 1'b0;
         end else begin
