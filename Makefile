@@ -5,7 +5,7 @@ BENCH ?= count
 CORNER ?= tt
 CORNERS := tt ss ff
 
-.PHONY: all gmid sizing deps test sim count long crossings signoff clean
+.PHONY: all gmid sizing deps test sim count long crossings records model-records trim-record plots signoff clean
 
 all: gmid logic layout
 
@@ -52,6 +52,20 @@ crossing-%: all
 		$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $* --out build/signoff/crossing_$${bench}_$* \
 			> build/crossings/$${bench}_$*.txt 2>&1 || echo "crossing: $$bench at $* failed"; \
 	done
+
+# long records of the channel, written to doc/records and committed: the model's threshold scan,
+# count rate and linearity from a model bench run at typical, and the trim bench's samples
+RECORDS := doc/records
+
+records: model-records trim-record
+
+model-records: all
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/records/model
+	$(PYTHON) model/record.py model build/records/model/spec/model/tt $(RECORDS)
+
+trim-record: all
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt -j 4 --out build/records/trim
+	$(PYTHON) model/record.py trim build/records/trim/spec/trim $(RECORDS)/trim.txt
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -303,6 +303,31 @@ Leakage at ff and 70 °C
   the pull-down's gate follows the release sequence instead of vdda. The powerdown bench
   gives 13 nA at fast.
 
+Logic
+-----
+
+Veto kept through a power-down
+  The first run of the random testbench (``tests/logic/tb_random.sv``) found 9 failed checks
+  against its reference model. A lone hit_h edge while the window was open set the veto, and
+  if pd rose before the next fall of hit_l the veto survived the power-down and the whole
+  next wake, so the first in-window pulse after the window reopened was lost. The flag flops
+  were cleared only by rst_n and by a falling hit_l. All four flag flops are now held clear
+  while the window is closed, which also covers rst_n, and the random testbench gives 0
+  failures in 322,661 checks.
+
+Model
+-----
+
+Shaper pole read from the restorer's peak
+  The first model took the shaper's gain and pole from the largest value of
+  ``|v(out)/v(csa_out)|`` in the channel's .ac run. The restorer lifts that ratio to 4.0 near
+  100 kHz, so the model read a gain of 4.0 and a pole of 477 ns, and gave 161.5 e against the
+  transistors' 143.0 e (12.9 %) and a gain of 20.1 uV/e against 25.5 uV/e (21 %). The gain is
+  now Cc/Ch from the amplifiers' block run (2.99) and the pole is where the ratio falls 3 dB
+  below it, above the restorer's peak (154 ns). The model then gives 134.7 e (5.8 %) and
+  24.3 uV/e (4.6 %) in the same run (``signoff sim signoff/sabcountpixel.toml model --corner
+  tt``, core extracted).
+
 Simulation
 ----------
 
