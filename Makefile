@@ -11,6 +11,7 @@ all: gmid logic layout
 
 include rtl/logic.mk
 include layout/layout.mk
+include flow/flow.mk
 
 gmid: $(CORNERS:%=build/gmid/nmos_%.csv)
 
@@ -66,6 +67,12 @@ model-records: all
 trim-record: all
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt -j 4 --out build/records/trim
 	$(PYTHON) model/record.py trim build/records/trim/spec/trim $(RECORDS)/trim.txt
+
+# plots of the reference pages, from a sign-off run's folder and the records
+PLOT_RUNS ?= build/signoff/sabcountpixel
+
+plots:
+	$(PYTHON) doc/plots.py $(PLOT_RUNS)
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

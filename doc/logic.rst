@@ -84,11 +84,11 @@ before the fall of hit_l
 ====================================== ====================== =====
 
 The started and veto flags are each the difference of two flops. The set flop
-moves on the rising edge of hit_l (started) or hit_h (veto), and only while
-the window is open. The clear flop copies the set flop on the falling edge of
-hit_l, so both flags clear on the same edge that samples them. A flag can
-therefore not be set before the blank ends or after a disarm, and a hit_h edge
-before then leaves no veto behind.
+moves on the rising edge of hit_l (started) or hit_h (veto). The clear flop
+copies the set flop on the falling edge of hit_l, so both flags clear on the
+same edge that samples them. All four flops are held clear while the window is
+closed, so a flag can not be set before the blank ends or after a disarm, and
+a veto from a lone hit_h edge does not outlive a power-down.
 
 The count strobe is the difference of a request flop and an acknowledge flop.
 The request toggles on a counted fall of hit_l. The acknowledge copies it on
@@ -177,9 +177,12 @@ instance stops ngspice 45 with a segmentation fault.
 Verification
 ------------
 
-``make logic`` builds ``build/logic/pixel_cosim.vvp``. ``make test-logic``
-runs the directed testbenches in ``tests/logic`` under Icarus, and ``make
-test-cosim`` runs the ngspice smoke test with the kit buffers at typical.
+``make logic`` builds ``build/logic/pixel_cosim.vvp``. ``make logic-bench``
+runs the directed testbenches and the random testbench in ``tests/logic`` under
+Icarus and prints their checks and failures, and the sign-off's logic bench is
+this target. ``make test-logic`` runs the same and fails on any failure or
+unknown output. ``make test-cosim`` runs the ngspice smoke test with the kit
+buffers at typical.
 
 =============== ============================================================== =========
 Testbench       Cases                                                          Checks
@@ -199,7 +202,126 @@ tb_readout      counts 0x801, 0xFFF, 0x000 and 0x555 read with pd and read     1
 tb_reset        reset from unknown inputs, during a pulse, a read and the      31
                 wake, a pulse in the last cycle of the blank, with no unknown
                 output afterwards
+tb_random       1,000 random sequences against the reference model (below)     322,661
 cosim_smoke     wake timing, a pulse across arming and one across the end of   9 figures
                 the blank, four in-window pulses and one above the window, a
                 12-bit read (ngspice, typical)
 =============== ============================================================== =========
+
+Random testbench
+----------------
+
+``tb_random`` compares ``pixel_logic`` with a reference model,
+``tests/logic/pixel_reference.sv``, that is written from the specified
+behaviour and not from the RTL. The model counts rising edges of clk from the
+fall of pd, derives the wake outputs from that count and opens the window from
+edge 136. While the window is open, a rising hit_l sets started and a rising
+hit_h sets veto. A falling hit_l adds one count when started is set and veto
+is clear, both flags clear on that edge, and they are held clear while the
+window is closed. With pd and read high at a rising edge of clk, the count
+moves one place towards the MSB and takes sin. Every output of the two is
+compared 0.1 ns after any change of an input or an output, and every read is
+checked against the expected word.
+
+The testbench runs 1,000 sequences from the fixed seed 7311. Each sequence
+wakes the pixel, plays up to 12 pulses placed around arming, around the end of
+the blank, before the wake or after the window opens, and ends with a
+power-down and one or two reads. In-window pulses last from 1 ns to 2 us. In
+pulses above the window hit_h rises before, with or after hit_l and falls
+before, with or after it, sometimes followed by a second short hit_h pulse.
+Lone hit_h pulses also occur. A pulse below the window makes no comparator
+edge and stands as a gap, down to 2 ns for a comparator that chatters near its
+threshold. pd rises inside pulses, in the wake and after the train, and in
+half of the sequences pd_analog forces the comparators low 1, 3 or 10 ns
+later. Reads of 12 bits or of 0 to 30 bits start and end in both phases of
+clk. Some sequences add a power-down with a read inside the wake, clk stopped
+in the wake or while counting, a reset in the wake or inside a pulse, and runs
+of ones on sin that make the counter wrap. No hit edge meets a clk edge or
+another bench edge, so the result does not depend on the simulator's event
+order. The run takes about 5 s.
+
+The planted fault ``tests/faults/logic_above_window_counted.patch`` clocks the
+veto's clear flop by the fall of hit_h, so a pulse above the window whose hit_h
+falls before its hit_l is counted. On a patched copy the random testbench
+reports 562 failures and the directed ones 45.
+
+Implementation
+--------------
+
+``make flow`` runs ``flow/run.sh``, which places and routes ``pixel_logic``
+with the kit's OpenROAD flow for ihp-sg13g2. Yosys reads the RTL with its
+slang front end, timing is repaired at the slow and fast corners once the
+clock tree is built, and the routed layout is timed at each corner in an
+OpenROAD session of its own with 5 % early and late derates. The script prints
+the worst setup and hold slack over both corners, the detailed-routing
+violation count, the leakage at typical and the register count. Both corners
+use the one SPEF that the flow extracts.
+
+============================= ======== ===============================
+Figure                        Result   Corner
+============================= ======== ===============================
+setup slack                   4.317 ns slow (6.439 ns at fast)
+hold slack                    0.134 ns fast (0.282 ns at slow)
+routing violations            0
+leakage                       39.4 nW  typical Liberty
+registers                     31 flip-flops and 1 latch
+============================= ======== ===============================
+
+The figures come from ``signoff sim signoff/sabcountpixel.toml flow`` on this
+RTL (layout). The die is 138 by 138 um at 25 % utilisation with 200 cells.
+
+Clocks and asynchronous paths
+-----------------------------
+
+The logic has no synchroniser. Its clocks are constrained in
+``flow/constraint.sdc`` as follows.
+
+============== ================================================================
+Clock          Definition
+============== ================================================================
+clk            port, 100 ns
+hit_l          port, 3 us period, high for 50 ns
+hit_h          port, 3 us period, high from 10 to 40 ns, inside hit_l, because a
+               pulse crosses the upper threshold only between its two crossings
+               of the lower one
+acknowledge    generated from hit_l on the gate hit_l or not window_open
+strobe         generated from the clock pin of count_request, inverted, on the
+               exclusive-or of request and acknowledge
+count_shift    generated from clk on the counter's clock gate, after the tree is
+               built
+count_strobe   generated from the strobe on the same gate, physically exclusive
+               with count_shift, because pd holds shift_enable low while
+               counting and the window closed while shifting
+============== ================================================================
+
+The 50 ns is the shortest time over the lower threshold that the timing
+covers. A pulse that only grazes the threshold can be shorter, and its count
+then depends on gate delays, in the same way as its crossing depends on noise.
+
+================================================ ==============================
+Path                                             Handling
+================================================ ==============================
+hit_l rise to fall (started, count_request)      timed in the hit_l clock
+hit_h to the fall of hit_l (veto)                timed through the nested
+                                                 waveforms, 40 ns
+count_request to count_acknowledge               handshake, timed between the
+                                                 related clocks
+window_open to the flag clears, the acknowledge  level that changes once per
+gate and qualified                               wake, bounded to 10 ns, no
+                                                 hold check
+rst_n and pd to the hit and count registers      bounded to 10 ns, no removal
+                                                 check, because each register
+                                                 holds its reset value while the
+                                                 window is closed
+count register to the count and sout ports       bounded to 10 ns, no hold check
+count_shift and count_strobe                     exclusive group
+shift clock gate (latch and gate)                data check, shift_enable must
+                                                 settle between the falling clk
+                                                 that opens the latch and the
+                                                 next rising edge
+================================================ ==============================
+
+The asynchronous paths are checked by the bounds above in the flow's timing,
+and their behaviour by the testbenches: the arming races by ``tb_arming``, pd
+against the hits by ``tb_powerdown`` and the random testbench, and reset by
+``tb_reset``.

@@ -79,8 +79,10 @@ and runs the main job, the count bench at typical, which prints the counts of ea
 
     make count
 
+It ran 14.7 minutes on a clean clone here and prints nothing until the end.
+
 The second installs the Python packages the tests use and runs the project's tests (the
-measurement code and the directed Icarus tests of the logic):
+measurement code, the model's ENC extraction and the Icarus testbenches of the logic):
 
     make test
 
@@ -102,9 +104,11 @@ that is not met yet, and every row, cell and fault not built yet, each with its 
 | rtl/ | the pixel logic in SystemVerilog and its co-simulation wrapper |
 | benches/ | ngspice decks of every row, their shared includes and the scripts that compute their figures |
 | measure/ | the measurement code those scripts use |
+| model/ | the channel model (noise, gain with Rf's saturation, shaping) and the writer of the long records |
+| flow/ | the logic's run through the kit's OpenROAD flow (`make flow`) |
 | sizing/ | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos from ngspice, and the bias block's sizing |
 | layout/ | the gdstk script that draws the core from the kit's PCells (`make layout`), and its picture |
 | crossings/ | the corners between the sign-off's own and the table of their runs (`make crossings`) |
-| tests/ | tests of the measurement code, directed Icarus tests of the logic, and the planted faults |
+| tests/ | tests of the measurement code and the model, Icarus testbenches of the logic, and the planted faults |
 | signoff/ | the sign-off configurations of the channel and of the core, the locked limits and the pending list |
-| doc/ | reference pages, the corners page, design notes and the design review |
+| doc/ | the datasheet, reference pages, the corners page, design notes, the design review and the records |
