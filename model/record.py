@@ -23,7 +23,8 @@ def revision():
         result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
         return result.stdout.strip() if result.returncode == 0 else ""
     commit = git("rev-parse", "--short", "HEAD") or "no commit"
-    return commit + (" with changes" if git("status", "--porcelain", "--untracked-files=no") else "")
+    changes = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records")
+    return commit + (" with changes" if changes else "")
 
 
 REVISION = revision()
