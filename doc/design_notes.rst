@@ -328,6 +328,14 @@ Shaper pole read from the restorer's peak
   24.3 uV/e (4.6 %) in the same run (``signoff sim signoff/sabcountpixel.toml model --corner
   tt``, core extracted).
 
+Planted model fault not caught
+  The first planted fault for the model drew every MIM unit of Cf and Cinj at 1.63 um
+  instead of 1.15 um, so Cf doubled. The bias lines' noise referred to the input grows with
+  Cf, but the noise bench on the patched copy gave 178.3 e at tt (``signoff sim ... noise
+  --corner tt``, core extracted), under the 180 e row, so no row caught it. The planted fault
+  is now Ch drawn at Cc's size, which takes the shaper's gain from 3 to 1 and the 2,220 e
+  peak to 27.2 mV at tt against the 35 mV row (pulse bench on the patched copy).
+
 Simulation
 ----------
 

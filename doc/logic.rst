@@ -258,13 +258,13 @@ violation count, the leakage at typical and the register count. Both corners
 use the one SPEF that the flow extracts.
 
 ============================= ======== ===============================
-Figure                        Result   Corner
+Figure                        Result   Note
 ============================= ======== ===============================
 setup slack                   4.317 ns slow (6.439 ns at fast)
 hold slack                    0.134 ns fast (0.282 ns at slow)
-routing violations            0
+routing violations            0        detailed routing
 leakage                       39.4 nW  typical Liberty
-registers                     31 flip-flops and 1 latch
+registers                     32       31 flip-flops and 1 latch
 ============================= ======== ===============================
 
 The figures come from ``signoff sim signoff/sabcountpixel.toml flow`` on this

@@ -18,7 +18,7 @@ out serially. The analog chain powers down between frames and wakes in a fixed s
 
 ## Results
 
-Figures from the CI run of commit 1495489 on a clean clone (`signoff run` of each configuration
+Figures from the CI run of commit fe73d14 on a clean clone (`signoff run` of each configuration
 inside `.ci/run`), with the CSA and shaper core drawn and extracted (capacitance only) and the
 other blocks from their schematics, at tt (1.2 V, 27 °C), slow (ss, 1.08 V, -20 °C) and fast
 (ff, 1.32 V, 70 °C). Limits are the specification's and the project's own rows. A missed
@@ -56,21 +56,25 @@ figure stands in `signoff/pending` with its reason.
 | rate_count, noisy trains | 0 lost | 0 | **1** | 0 |
 | rate_shift, 2,220 e and 4,400 e trains | ≤ 60 e | **163 e** | **521 e** | 54 e |
 | calibration, inj against a current pulse of the drawn Cinj's charge | ≤ 5 % | 1.38 % | 0.37 % | 0.75 % |
-| logic_directed, logic_reset (RTL) | 0 | 0 | | |
-| model_enc, logic_bench, flow | | not built | | |
+| model_enc, model against transistors | ≤ 15 % | 5.81 % | | |
+| logic_bench, logic_directed, logic_reset (RTL) | 0 | 0 | | |
+| flow_setup, flow_hold, slow and fast, 5 % derate (layout) | ≥ 0 ns | 4.317 ns, 0.134 ns | | |
+| flow_route (layout) | 0 | 0 | | |
 
 Bold figures miss their limit. Before trim the thresholds spread 192 e (low) and 172 e (high)
 rms over the 50 samples. The step on inj puts 2,579, 2,799 and 2,359 e into in through Cinj as
 drawn at tt, slow and fast (2,408, 2,628 and 2,188 e through the MIM device alone; the rest is
 0.15 fF drawn between the same nets). Stretch figures, which gate nothing: enc_stretch
-(≤ 100 e) 143.0 e at tt; tail (≤ 1 % at 2 us) 1.5 % at tt, 5.0 % at slow, 1.0 % at fast. In
+(≤ 100 e) 143.0 e at tt; tail (≤ 1 % at 2 us) 1.5 % at tt, 5.0 % at slow, 1.0 % at fast;
+counter_leakage 39.4 nW from the kit's typical Liberty. In
 the same run the core configuration (`signoff run signoff/core.toml`) gives an ENC of 143.1,
 137.2 and 143.7 e on the extracted core alone and an area of 6,038 um².
 
 ![pulses](doc/pulses.png) ![wake](doc/wake.png)
 
 Both plots are drawn by `doc/plots.py` from the pulse and wake runs at tt of the same CI run,
-with the core extracted.
+with the core extracted. The datasheet, `doc/datasheet.rst`, gives the pins, the modes, the
+calibration and trim, the model and the other curves.
 
 ## Set-up
 
