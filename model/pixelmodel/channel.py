@@ -107,6 +107,14 @@ def gain(channel):
     return peak * channel.shaper_gain * ELECTRON, time
 
 
+def discharge(channel, voltage, current):
+    """Slope of the CSA output and the two poles, with Rf discharging Cf by its measured current."""
+    def slope(x):
+        return np.array([-np.interp(x[0], voltage, current) / channel.cf,
+                         (x[0] - x[1]) / channel.tau_s, (x[1] - x[2]) / channel.tau_p])
+    return slope
+
+
 def saturated_peak(channel, electrons, drain_voltage, drain_current, steps=4000):
     """Peak at the shaped output (V) and its time for a charge, with Rf discharging Cf by its measured current.
 
@@ -121,18 +129,11 @@ def saturated_peak(channel, electrons, drain_voltage, drain_current, steps=4000)
     span = 12 * max(channel.tau_f, channel.tau_s, channel.tau_p) * max(1.0, start * channel.g_rf / np.interp(start, voltage, current))
     step = span / steps
 
-    def slope(x):
-        return np.array([-np.interp(x[0], voltage, current) / channel.cf,
-                         (x[0] - x[1]) / channel.tau_s, (x[1] - x[2]) / channel.tau_p])
-
+    slope = discharge(channel, voltage, current)
     x = np.array([start, 0.0, 0.0])
     best, when = 0.0, 0.0
     for index in range(1, steps + 1):
-        k1 = slope(x)
-        k2 = slope(x + step / 2 * k1)
-        k3 = slope(x + step / 2 * k2)
-        k4 = slope(x + step * k3)
-        x = x + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        x = shaping.runge_kutta(slope, x, step)
         if x[2] > best:
             best, when = x[2], index * step
     return best * channel.shaper_gain, when

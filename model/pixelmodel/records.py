@@ -3,6 +3,7 @@ import math
 
 import numpy as np
 
+from . import channel as channel_model, shaping
 from .spectrum import ELECTRON
 
 
@@ -20,10 +21,7 @@ def train(channel, voltage, current, electrons, spacing, pulses, step=2e-9):
     arrivals = set(int(round(k * spacing / step)) for k in range(pulses))
     jump = electrons * ELECTRON / channel.cf
 
-    def slope(x):
-        return np.array([-np.interp(x[0], voltage, current) / channel.cf,
-                         (x[0] - x[1]) / channel.tau_s, (x[1] - x[2]) / channel.tau_p])
-
+    slope = channel_model.discharge(channel, voltage, current)
     x = np.zeros(3)
     output = np.zeros(times.size)
     for index in range(times.size):
@@ -32,11 +30,7 @@ def train(channel, voltage, current, electrons, spacing, pulses, step=2e-9):
         if x[0] > voltage[-1]:
             raise OutOfRange(f"a swing of {x[0]:.3f} V is outside the feedback device's sweep")
         output[index] = x[2]
-        k1 = slope(x)
-        k2 = slope(x + step / 2 * k1)
-        k3 = slope(x + step / 2 * k2)
-        k4 = slope(x + step * k3)
-        x = x + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        x = shaping.runge_kutta(slope, x, step)
     return times, output * channel.shaper_gain
 
 

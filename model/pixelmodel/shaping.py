@@ -10,6 +10,15 @@ def transfer(frequency, cf, tau_f, tau_s, tau_p):
     return (tau_f / cf) / ((1 + s * tau_f) * (1 + s * tau_s) * (1 + s * tau_p))
 
 
+def runge_kutta(slope, x, step):
+    """One fourth-order Runge-Kutta step of dx/dt = slope(x)."""
+    k1 = slope(x)
+    k2 = slope(x + step / 2 * k1)
+    k3 = slope(x + step / 2 * k2)
+    k4 = slope(x + step * k3)
+    return x + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+
+
 def impulse(cf, tau_f, tau_s, tau_p, steps=IMPULSE_STEPS):
     """Times and output for a unit charge, integrated exactly enough by fourth-order Runge-Kutta.
 
@@ -29,11 +38,7 @@ def impulse(cf, tau_f, tau_s, tau_p, steps=IMPULSE_STEPS):
     times = np.arange(steps + 1) * step
     output = np.zeros(steps + 1)
     for index in range(1, steps + 1):
-        k1 = slope(x)
-        k2 = slope(x + step / 2 * k1)
-        k3 = slope(x + step / 2 * k2)
-        k4 = slope(x + step * k3)
-        x = x + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        x = runge_kutta(slope, x, step)
         output[index] = x[2]
     return times, output
 
