@@ -8,11 +8,11 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "model"))
-from pixelmeas import noise, pulse, table  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from pixelmeas import table  # noqa: E402
+import post_noise  # noqa: E402
 from pixelmodel import channel, extract, spectrum  # noqa: E402
 
-GAIN_CHARGE = 100
-GAIN_START = 20e-6
 LINES_TO_CSA = extract.LINES_TO_CSA
 LINES_TO_SHAPER = ("vbp",)
 RF_SWEEP = 0.6
@@ -207,16 +207,6 @@ def rf_deck(header, netlist, point, vdd):
     return block_deck("rf at zero vds", header, netlist, body, control)
 
 
-def transistor_enc(folder):
-    spectrum_columns = table.read(folder / "noise.txt", needed=["onoise_spectrum"])
-    columns = table.read(folder / "gain.txt", needed=["v(shaped)"])
-    t, v = columns["time"], columns["v(shaped)"]
-    baseline = table.mean(t, v, GAIN_START - 0.5e-6, GAIN_START - 0.02e-6)
-    height, _ = pulse.peak(t, v, GAIN_START, GAIN_START + 3e-6, baseline)
-    gain = height / GAIN_CHARGE
-    return noise.enc(spectrum_columns["frequency"], spectrum_columns["onoise_spectrum"], gain), gain
-
-
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
@@ -227,7 +217,7 @@ def main():
     # transistors: the noise bench's wake, operating point and noise
     run, deck = stage(folder, "channel", channel_deck("whole channel", header, netlist))
     ngspice(run, deck)
-    enc_transistors, gain_transistors = transistor_enc(run)
+    enc_transistors, gain_transistors, _ = post_noise.enc_and_gain(run)
     wake = table.read(run / "wake.txt")
     point = {name: values[-1] for name, values in wake.items()}
     hold = point["xpixel.xblr.vint"] - point["xpixel.xblr.oa"]

@@ -10,8 +10,8 @@ CHARGE = 100
 START = 20e-6
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+def enc_and_gain(folder):
+    """ENC (e), charge gain (V/e) and rms output noise (V) from the noise run's tables in folder."""
     spectrum = table.read(folder / "noise.txt", needed=["onoise_spectrum"])
     columns = table.read(folder / "gain.txt", needed=["v(shaped)"])
     t, v = columns["time"], columns["v(shaped)"]
@@ -20,10 +20,15 @@ def main():
     gain = height / CHARGE
     frequency = spectrum["frequency"]
     density = spectrum["onoise_spectrum"]
-    rms = noise.integrate(frequency, density) ** 0.5
+    return noise.enc(frequency, density, gain), gain, noise.integrate(frequency, density) ** 0.5
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    enc, gain, rms = enc_and_gain(folder)
     print(f"gain_uv_per_e = {gain * 1e6:.4f}")
     print(f"noise_uv = {rms * 1e6:.3f}")
-    print(f"enc_e = {noise.enc(frequency, density, gain):.2f}")
+    print(f"enc_e = {enc:.2f}")
     for block, share in sorted(noise.shares(folder / "contributions.txt").items()):
         print(f"share_{block.lstrip('x')}_pct = {share:.2f}")
 
