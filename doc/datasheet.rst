@@ -48,8 +48,9 @@ Power-down (pd high)
   count is kept. With read high the counter is a shift register on clk, MSB first on sout.
 
 Wake (pd falls)
-  The logic counts rising edges of clk and releases the chain in a fixed order, so that
-  nothing is counted until it has settled.
+  The logic counts rising edges of clk and releases the chain in a fixed order. The window
+  opens at 13.6 us. At slow the baseline is then not yet within 2 mV of its final value
+  (wake_settle, 13.9 us in the CI run of fe73d14 with the core extracted, in signoff/pending).
 
   ========== ======== ================================================================
   Edge       Time     Event

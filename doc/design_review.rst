@@ -269,3 +269,9 @@ schematics, unless another run is named.
      - The pulse bench compares with a current pulse of the charge that the step injects at
        that corner, within 5 %, and prints that charge.
      - pulse bench (row calibration, as case 21)
+   * - 28
+     - The window opens at a fixed clk edge, 13.6 us, but at slow the baseline is within 2 mV
+       of its final value only at 13.9 us.
+     - minor
+     - None in the circuit; the datasheet states it.
+     - wake bench (row wake_settle, pending)
