@@ -270,8 +270,8 @@ schematics, unless another run is named.
        that corner, within 5 %, and prints that charge.
      - pulse bench (row calibration, as case 21)
    * - 28
-     - The window opens at a fixed clk edge, 13.6 us, but at slow the baseline is within 2 mV
-       of its final value only at 13.9 us.
+     - The window opens at clk edge 136, 13.6 us; at slow the baseline settles within 2 mV at
+       13.9 us (CI run of fe73d14, core extracted).
      - minor
      - None in the circuit; the datasheet states it.
      - wake bench (row wake_settle, pending)
